@@ -1,0 +1,51 @@
+# cascodeladder: build, simulate, sign off
+CELLS   := ota intcap bias lvlshift
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG  := signoff/cascodeladder.toml
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist rtl ladder unit typical signoff test clean
+
+all: netlist rtl
+
+# leaf cells
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# sequencer, compiled for ngspice's d_cosim (needs the Icarus that ngspice's ivlng runs)
+rtl: build/rtl/wake_seq.vvp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ladder synthesis, checked against the specification's function
+ladder:
+	tclsh design/ladder.tcl -check
+
+# the filter at typical: response after trim and the wake-up
+typical: all
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) tran --corner tt
+
+# the whole sign-off; only SIGNOFF PASS is signed off
+signoff: all
+	signoff run $(CONFIG)
+
+# own measurement scripts: short tests with known answers
+unit:
+	@passed=0; failed=0; \
+	for test in tests/*.test; do \
+	  if tclsh $$test; then passed=$$((passed+1)); else failed=$$((failed+1)); echo "FAILED: $$test"; fi; \
+	done; \
+	echo "unit: $$passed passed, $$failed failed"; [ $$failed -eq 0 ]
+
+test: ladder unit signoff
+
+clean:
+	rm -rf build

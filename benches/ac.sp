@@ -1,0 +1,40 @@
+* ac: edge after trim, edge at code 1000, attenuation at 20 MHz, passband ripple
+.include ../spice/integrator.sp
+.include ../spice/cascodeladder.sp
+.param vddd=1.8 ibias_on=1
+.include defaults.inc
+.include fixture.inc
+
+.include released.inc
+.save v(outp) v(outn)
+
+.control
+set trim_out = "v(outp) - v(outn)"
+.include trim.inc
+echo "edge_code8_mhz = $trim_edge_code8"
+
+* the selected code; with no edge at any code the row reads 0
+if $trim_code < 0
+  echo "edge_mhz = 0"
+  alterparam code = 8
+else
+  alterparam code = $trim_code
+end
+reset
+ac dec 100 10k 40meg
+let hdb = db(v(outp) - v(outn))
+let dc_gain_db = hdb[0]
+meas ac edge when hdb=$&dc_gain_db fall=last
+meas ac gain20 find hdb at=20meg
+meas ac band_max max hdb from=10k to=$&edge
+meas ac band_min min hdb from=10k to=$&edge
+let atten20_db = dc_gain_db - gain20
+let ripple_db = band_max - band_min
+let peak_above_dc_db = band_max - dc_gain_db
+if $trim_code >= 0
+  let edge_mhz = edge/1e6
+  print edge_mhz
+end
+print dc_gain_db atten20_db ripple_db peak_above_dc_db
+.endc
+.end

@@ -1,0 +1,26 @@
+* noise: integrated differential output noise, 1 kHz to 20 MHz, at the selected code
+.include ../spice/integrator.sp
+.include ../spice/cascodeladder.sp
+.param vddd=1.8 ibias_on=1
+.include defaults.inc
+.include fixture.inc
+
+.include released.inc
+
+.control
+set trim_out = "v(outp) - v(outn)"
+.include trim.inc
+if $trim_code < 0
+  echo "noise: no code gives an edge, the noise is taken at code 8"
+  set trim_code = 8
+end
+alterparam code = $trim_code
+reset
+noise v(outp,outn) vsig_p dec 40 1k 20meg 1
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+print vn_uvrms
+* per-device totals for the shares (benches/noise_shares.tcl)
+print all
+.endc
+.end

@@ -1,0 +1,31 @@
+* integrator: one OTA, the two capacitor banks, estimated wire loads and the loop probes
+
+* The probe sources are wires unless a bench sets their AC values (stab bench, Tian's method).
+* dm_v, dm_i: differential injection at the OTA outputs into the feedback network
+* cm_v, cm_i: injection at the cmo-cmi join of the common-mode loop
+.subckt integrator inp inn outp outn vcm ib b0 b1 b2 b3 rst pd_a pdb_a vdda vssa
++ params: dm_v=0 dm_i=0 cm_v=0 cm_i=0
+
+xota inp inn op on vcm ib cmo cmi pd_a pdb_a vdda vssa ota
+
+* feedback point probes
+vdmp op outp dc 0 ac {dm_v}
+vdmn on outn dc 0 ac {-dm_v}
+idmp vssa outp dc 0 ac {dm_i}
+idmn vssa outn dc 0 ac {-dm_i}
+
+* common-mode loop probe
+vcm_probe cmo cmi dc 0 ac {cm_v}
+icm_probe vssa cmi dc 0 ac {cm_i}
+
+* feedback capacitors: outp closes onto inn, outn onto inp
+xcapp outp inn b0 b1 b2 b3 rst vdda vssa intcap
+xcapn outn inp b0 b1 b2 b3 rst vdda vssa intcap
+
+* estimated wire loads until the OTA is drawn
+* MIM bottom plates (about 2% of 3.4 pF) and routing on each output, routing on each input
+cwire_outp outp vssa 70f
+cwire_outn outn vssa 70f
+cwire_inp inp vssa 20f
+cwire_inn inn vssa 20f
+.ends integrator

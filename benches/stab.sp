@@ -15,7 +15,8 @@ if $trim_code < 0
   set trim_code = 8
 end
 
-* Tian's method: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run, Ti from the current run
+* Middlebrook's double injection: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run,
+* Ti from the current run; an integrator's outputs are its parent's nets oKp, oKn
 set pm_dm_deg = 1000
 set pm_cm_deg = 1000
 foreach selected $trim_code 0 15
@@ -27,14 +28,15 @@ foreach selected $trim_code 0 15
     alterparam dm_v = 1
     reset
     ac dec 40 100k 20g
+    let tv_run = -(v(xdut.xi{$k}.op) - v(xdut.xi{$k}.on))/(v(xdut.o{$k}p) - v(xdut.o{$k}n))
     set vrun = $curplot
     alterparam dm_v = 0
     alterparam dm_i = 1
     reset
     ac dec 40 100k 20g
     alterparam dm_i = 0
-    let tv = -($vrun.v(xdut.xi$k.op) - $vrun.v(xdut.xi$k.on))/($vrun.v(xdut.xi$k.outp) - $vrun.v(xdut.xi$k.outn))
-    let half = (i(v.xdut.xi$k.vdmp) - i(v.xdut.xi$k.vdmn))/2
+    let tv = {$vrun}.tv_run
+    let half = (i(v.xdut.xi{$k}.vdmp) - i(v.xdut.xi{$k}.vdmn))/2
     .include margin.inc
     echo "pm_dm_i$k = $&margin at code $selected"
     echo "ugf_dm_mhz_i$k = $&ugf_mhz at code $selected"
@@ -49,14 +51,15 @@ foreach selected $trim_code 0 15
     alterparam cm_v = 1
     reset
     ac dec 40 100k 20g
+    let tv_run = -v(xdut.xi{$k}.cmo)/v(xdut.xi{$k}.cmi)
     set vrun = $curplot
     alterparam cm_v = 0
     alterparam cm_i = 1
     reset
     ac dec 40 100k 20g
     alterparam cm_i = 0
-    let tv = -$vrun.v(xdut.xi$k.cmo)/$vrun.v(xdut.xi$k.cmi)
-    let half = i(v.xdut.xi$k.vcm_probe)
+    let tv = {$vrun}.tv_run
+    let half = i(v.xdut.xi{$k}.vcm_probe)
     .include margin.inc
     echo "pm_cm_i$k = $&margin at code $selected"
     echo "ugf_cm_mhz_i$k = $&ugf_mhz at code $selected"

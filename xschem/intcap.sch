@@ -28,23 +28,23 @@ C {lab_pin.sym} 200 30 0 0 {name=p15 lab=nfix}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C4 model=cap_mim_m3_1 W=13.88 L=13.88 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=p16 lab=out}
 C {lab_pin.sym} 300 30 0 0 {name=p17 lab=nfix}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1 L=0.15 W=0.77 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1 L=0.15 W=0.624 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=p18 lab=vdda}
 C {lab_pin.sym} 420 70 0 0 {name=p19 lab=nfix}
 C {lab_pin.sym} 420 130 0 0 {name=p20 lab=vg}
 C {lab_pin.sym} 420 100 0 0 {name=p21 lab=vssa}
-T {always on; 13 x 0.77 gives Ron = Ron(unit)/12.6, and mult keeps the unit's model bin (nf > 1 selects a wrong bin in ngspice)} 360 160 0 0 0.2 0.2 {}
+T {always on; 13 x 0.624 gives Ron = Ron(unit)/12.6, and mult keeps the unit's model bin (nf > 1 selects a wrong bin in ngspice)} 360 160 0 0 0.2 0.2 {}
 
 T {Cu 125 fF with the 0.15 um edge growth} 600 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C5 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p22 lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=p23 lab=n0}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2 L=0.15 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=p24 lab=b0}
 C {lab_pin.sym} 620 70 0 0 {name=p25 lab=n0}
 C {lab_pin.sym} 620 130 0 0 {name=p26 lab=vg}
 C {lab_pin.sym} 620 100 0 0 {name=p27 lab=vssa}
-T {unit switch: Ron 4 kOhm x Cu = 0.5 ns lead at tt} 560 160 0 0 0.2 0.2 {}
+T {unit switch: Ron x Cu = 0.62 ns lead at tt, set on the ac bench for a 1.0 dB last peak at code 8} 560 160 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C6 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=p28 lab=out}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 800 30 0 0 {name=p29 lab=n1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C7 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=p30 lab=out}
 C {lab_pin.sym} 900 30 0 0 {name=p31 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M3 L=0.15 W=0.79 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M3 L=0.15 W=0.64 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 100 0 0 {name=p32 lab=b1}
 C {lab_pin.sym} 920 70 0 0 {name=p33 lab=n1}
 C {lab_pin.sym} 920 130 0 0 {name=p34 lab=vg}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1300 30 0 0 {name=p41 lab=n2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C11 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p42 lab=out}
 C {lab_pin.sym} 1400 30 0 0 {name=p43 lab=n2}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M4 L=0.15 W=0.79 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 100 0 0 {name=p44 lab=b2}
 C {lab_pin.sym} 1420 70 0 0 {name=p45 lab=n2}
 C {lab_pin.sym} 1420 130 0 0 {name=p46 lab=vg}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 2200 30 0 0 {name=p61 lab=n3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=C19 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -30 0 0 {name=p62 lab=out}
 C {lab_pin.sym} 2300 30 0 0 {name=p63 lab=n3}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M5 L=0.15 W=0.79 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M5 L=0.15 W=0.64 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 100 0 0 {name=p64 lab=b3}
 C {lab_pin.sym} 2320 70 0 0 {name=p65 lab=n3}
 C {lab_pin.sym} 2320 130 0 0 {name=p66 lab=vg}

@@ -4,9 +4,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl ladder unit typical signoff test clean
+.PHONY: all netlist schematics rtl ladder unit typical signoff test clean
 
-all: netlist rtl
+all: schematics netlist rtl
+
+# the OTA's schematic is typed out from a device table; signoff's rebuilt check compares it
+schematics: build/gen/ota.sch
+
+build/gen/ota.sch: design/ota_schematic.tcl
+	@mkdir -p build/gen
+	tclsh $< $@
 
 # leaf cells
 netlist: $(NETLISTS)

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by design/ota_schematic.tcl from its device table; edit the table, not this file.} -400 -1180 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -800 0 0 {name=p100 lab=inp}
 C {iopin.sym} -400 -760 0 0 {name=p101 lab=inn}
 C {iopin.sym} -400 -720 0 0 {name=p102 lab=outp}

@@ -1,0 +1,75 @@
+# cascodeladder
+
+cascodeladder is a hard-macro channel-select filter for one I or Q channel of a direct-conversion receiver on SKY130 (sky130A). It is a sixth-order, fully differential active-RC lowpass that realises the 1 dB-ripple Chebyshev function with its ripple-band edge at 10 MHz and 0 dB DC gain. The filter is a leapfrog simulation of a doubly terminated LC ladder with unequal terminations, chosen for its low in-band noise and low sensitivity (Kiela, Mamajev and Navickas, "Evaluation of Integrated Analog RC Filter Structures for Multistandard Transceivers", translated from Lithuanian). A 4-bit capacitor trim sets the edge, a power-down state turns the macro off, and a sequencer wakes it up in a defined order.
+
+```
+                 vcm (0.40 vdda)        code[3:0]      pd       clk  rst_n
+                   ^                       |            |         |     |
+  ibias 20 uA -> [bias] ----pd_a---------[level shifters]----[wake_seq]--> ready
+                   | ib1..ib6                 | b[3:0]  | rst1..6   (vddd domain)
+                   v                          v         v
+  inp/inn --R--> [I1] <=> [I2] <=> [I3] <=> [I4] <=> [I5] <=> [I6] ==> outp/outn
+  (100 ohm)       ^ Rs term                                   ^ RL term
+                  each Ik: one OTA, two capacitor banks; neighbours coupled by res_high_po
+```
+
+Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a binary capacitor bank on each side. The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. The ladder's resistors and signs come from `design/ladder.tcl`.
+
+## Results
+
+Every figure below is on the schematic (leaf cells netlisted from xschem, estimated wire loads), from `signoff run signoff/cascodeladder.toml` at this commit, which CI repeats; build/signoff/cascodeladder/report.json holds them. No figure is yet from the model or an extracted layout.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| edge (after trim) | 9.7 to 10.3 MHz | 10.13 (tt), 4.36 (ss_cold) | worst corner | missed at ss_cold and ss_hot, pending |
+| edge_code8 | 9.5 to 10.5 MHz | 9.66 | tt | met |
+| atten20 | at least 45 dB | 41.2 | ss_cold | missed, pending |
+| noise | at most 450 uVrms | 355.7 | ss_hot | met |
+| noise_300k | quoted | 335.9 | tt | quoted |
+| psrr | at least 40 dB | 47.4 | worst of 8 seeds, 5 corners | met |
+| wake | at most 2 us | 1.63 | worst corner | met |
+| pd_current | at most 1 uA | 0.0066 | ff_hot, vddd 1.62 and 1.98 | met |
+| power | at most 25 mW | 18.06 | tt | met |
+| func_tt | -0.5 to 0.5 dB | 0.18 | tt | met |
+| func | -0.5 to 0.5 dB | 0.19 | worst corner | met |
+| stab_dm | at least 60 deg | 107.5 | worst OTA, worst corner | met |
+| stab_cm | at least 45 deg | 74.4 | worst OTA, worst corner | met |
+| startup | at most 50 mV | 14.2 | worst start, worst corner | met |
+| headroom | at least 0 mV | 80.2 | ss_cold | met |
+| ripple (stretch) | at most 1.5 dB | 3.27 | ff_hot | missed |
+| model_edge, im3, seq_* | | | | not built yet |
+
+What is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
+
+## Using it
+
+Simulate the filter at typical (the response after trim, then the wake-up from power-down with a 1 MHz tone):
+
+    make typical
+
+Run the tests, as CI does (the ladder check, the measurement scripts' own tests, and the whole sign-off):
+
+    make test
+
+`.ci/run` installs what is missing, runs `make test` and prints signoff/pending.
+
+## Sign-off
+
+The project requires `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the benches of signoff/cascodeladder.toml at the five corners of the locked limits (signoff/cascodeladder.limits.toml, an exact copy of the locked file) and holds each figure to the specification. Its last line decides: only SIGNOFF PASS is signed off. While open rows stand in signoff/pending, the last line reads SIGNOFF OPEN.
+
+## Tools
+
+ngspice 45 with its Icarus co-simulation (d_cosim, ivlng), xschem, Icarus Verilog 13 (the one ngspice's ivlng runs), tclsh, GNU make and the sky130A kit under PDK_ROOT.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| xschem/ | leaf cells: ota, intcap, bias, lvlshift |
+| spice/ | hand-written levels above: integrator, cascodeladder, the sequencer's co-simulation wrapper |
+| design/ | ladder synthesis (design/ladder.tcl) and the OTA's device table (design/ota_schematic.tcl, which types out xschem/ota.sch) |
+| benches/ | ngspice decks and the two command benches (tran, headroom), the trim search |
+| rtl/ | wake_seq.sv |
+| signoff/ | the configuration, the locked limits' copy, the pending list |
+| tests/ | tests of the measurement scripts, their cases |
+| docs/ | design review table, design failures |

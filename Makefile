@@ -1,5 +1,5 @@
 # cascodeladder: build, simulate, sign off
-CELLS   := ota intcap bias lvlshift
+CELLS   := ota intcap bias lvlshift bitdrive
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -6,9 +6,9 @@
 
 namespace eval headroom {
     # gate nets that make a device a switch or a clamp, not a biased device
-    variable control_nets {pd_a pdb_a b0 b1 b2 b3 rst vdda vssa}
+    variable control_nets {pd_a pdb_a b0 b1 b2 b3 rst vlead vdda vssa}
     # leaf cells left out whole
-    variable skipped_cells {lvlshift}
+    variable skipped_cells {lvlshift bitdrive}
     # below this drain current a device is off, not biased
     variable off_current 1e-9
 }
@@ -80,7 +80,7 @@ proc headroom::kind {device values} {
     variable skipped_cells
     variable off_current
     lassign $device path cell nets
-    if {$cell in $skipped_cells} { return "level shifter" }
+    if {$cell in $skipped_cells} { return "logic level cell" }
     if {[lindex $nets 1] in $control_nets} { return "switch or clamp: gate on [lindex $nets 1]" }
     if {abs([dict get $values $path id]) < $off_current} { return "off" }
     return biased

@@ -10,14 +10,14 @@
 + params: probe=0 dm_v=0 dm_i=0 cm_v=0 cm_i=0
 
 * bias, vcm
-xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd_a pdb_a vdda vssa bias
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead pd_a pdb_a vdda vssa bias
 
 * level shifters: logic supply in, analog supply out
 xls_pd pd pd_a pdb_a vddd vdda vssd vssa lvlshift
-xls_b0 code0 b0 b0b vddd vdda vssd vssa lvlshift
-xls_b1 code1 b1 b1b vddd vdda vssd vssa lvlshift
-xls_b2 code2 b2 b2b vddd vdda vssd vssa lvlshift
-xls_b3 code3 b3 b3b vddd vdda vssd vssa lvlshift
+xls_b0 code0 b0_a b0b vddd vdda vssd vssa lvlshift
+xls_b1 code1 b1_a b1b vddd vdda vssd vssa lvlshift
+xls_b2 code2 b2_a b2b vddd vdda vssd vssa lvlshift
+xls_b3 code3 b3_a b3b vddd vdda vssd vssa lvlshift
 xls_s1 short0 rst1 rst1b vddd vdda vssd vssa lvlshift
 xls_s2 short1 rst2 rst2b vddd vdda vssd vssa lvlshift
 xls_s3 short2 rst3 rst3b vddd vdda vssd vssa lvlshift
@@ -25,18 +25,24 @@ xls_s4 short3 rst4 rst4b vddd vdda vssd vssa lvlshift
 xls_s5 short4 rst5 rst5b vddd vdda vssd vssa lvlshift
 xls_s6 short5 rst6 rst6b vddd vdda vssd vssa lvlshift
 
+* code bits onto the vlead rail, which drives the capacitor switches
+xdrive_b0 b0b b0 vlead vssa bitdrive
+xdrive_b1 b1b b1 vlead vssa bitdrive
+xdrive_b2 b2b b2 vlead vssa bitdrive
+xdrive_b3 b3b b3 vlead vssa bitdrive
+
 * six integrators
-xi1 g1p g1n o1p o1n vcm ib1 b0 b1 b2 b3 rst1 pd_a pdb_a vdda vssa integrator
+xi1 g1p g1n o1p o1n vcm ib1 b0 b1 b2 b3 rst1 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==1)*dm_v} dm_i={(probe==1)*dm_i} cm_v={(probe==1)*cm_v} cm_i={(probe==1)*cm_i}
-xi2 g2p g2n o2p o2n vcm ib2 b0 b1 b2 b3 rst2 pd_a pdb_a vdda vssa integrator
+xi2 g2p g2n o2p o2n vcm ib2 b0 b1 b2 b3 rst2 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==2)*dm_v} dm_i={(probe==2)*dm_i} cm_v={(probe==2)*cm_v} cm_i={(probe==2)*cm_i}
-xi3 g3p g3n o3p o3n vcm ib3 b0 b1 b2 b3 rst3 pd_a pdb_a vdda vssa integrator
+xi3 g3p g3n o3p o3n vcm ib3 b0 b1 b2 b3 rst3 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==3)*dm_v} dm_i={(probe==3)*dm_i} cm_v={(probe==3)*cm_v} cm_i={(probe==3)*cm_i}
-xi4 g4p g4n o4p o4n vcm ib4 b0 b1 b2 b3 rst4 pd_a pdb_a vdda vssa integrator
+xi4 g4p g4n o4p o4n vcm ib4 b0 b1 b2 b3 rst4 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==4)*dm_v} dm_i={(probe==4)*dm_i} cm_v={(probe==4)*cm_v} cm_i={(probe==4)*cm_i}
-xi5 g5p g5n o5p o5n vcm ib5 b0 b1 b2 b3 rst5 pd_a pdb_a vdda vssa integrator
+xi5 g5p g5n o5p o5n vcm ib5 b0 b1 b2 b3 rst5 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==5)*dm_v} dm_i={(probe==5)*dm_i} cm_v={(probe==5)*cm_v} cm_i={(probe==5)*cm_i}
-xi6 g6p g6n o6p o6n vcm ib6 b0 b1 b2 b3 rst6 pd_a pdb_a vdda vssa integrator
+xi6 g6p g6n o6p o6n vcm ib6 b0 b1 b2 b3 rst6 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==6)*dm_v} dm_i={(probe==6)*dm_i} cm_v={(probe==6)*cm_v} cm_i={(probe==6)*cm_i}
 
 * filter input into I1, inverting, 8851.6 ohm

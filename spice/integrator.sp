@@ -3,7 +3,7 @@
 * The probe sources are wires unless a bench sets their AC values (stab bench, Tian's method).
 * dm_v, dm_i: differential injection at the OTA outputs into the feedback network
 * cm_v, cm_i: injection at the cmo-cmi join of the common-mode loop
-.subckt integrator inp inn outp outn vcm ib b0 b1 b2 b3 rst pd_a pdb_a vdda vssa
+.subckt integrator inp inn outp outn vcm ib b0 b1 b2 b3 rst pd_a pdb_a vlead vdda vssa
 + params: dm_v=0 dm_i=0 cm_v=0 cm_i=0
 
 xota inp inn op on vcm ib cmo cmi pd_a pdb_a vdda vssa ota
@@ -19,8 +19,8 @@ vcm_probe cmo cmi dc 0 ac {cm_v}
 icm_probe vssa cmi dc 0 ac {cm_i}
 
 * feedback capacitors: outp closes onto inn, outn onto inp
-xcapp outp inn b0 b1 b2 b3 rst vdda vssa intcap
-xcapn outn inp b0 b1 b2 b3 rst vdda vssa intcap
+xcapp outp inn b0 b1 b2 b3 rst vlead vssa intcap
+xcapn outn inp b0 b1 b2 b3 rst vlead vssa intcap
 
 * estimated wire loads until the OTA is drawn
 * MIM bottom plates (about 2% of 3.4 pF) and routing on each output, routing on each input

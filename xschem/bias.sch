@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bench current to six OTA bias sinks, vcm divider, power-down} -200 -200 0 0 0.3 0.3 {}
+T {bench current to six OTA bias sinks, vcm divider, switch gate rail vlead, power-down} -200 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=ibias}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=ib0}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=ib1}
@@ -13,10 +13,11 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=ib3}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=ib4}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=ib5}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vcm}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=pd_a}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=pdb_a}
-C {iopin.sym} -200 400 0 0 {name=p11 lab=vdda}
-C {iopin.sym} -200 440 0 0 {name=p12 lab=vssa}
+C {iopin.sym} -200 320 0 0 {name=p200 lab=vlead}
+C {iopin.sym} -200 360 0 0 {name=p9 lab=pd_a}
+C {iopin.sym} -200 400 0 0 {name=p10 lab=pdb_a}
+C {iopin.sym} -200 440 0 0 {name=p11 lab=vdda}
+C {iopin.sym} -200 480 0 0 {name=p12 lab=vssa}
 
 T {mirror input diode} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,3 +136,154 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=C1 model=cap_mim_m3_1 W=28.
 C {lab_pin.sym} 2000 370 0 0 {name=p88 lab=vcm}
 C {lab_pin.sym} 2000 430 0 0 {name=p89 lab=vssa}
 T {vcm decoupling 1.6 pF: 2 pF settles in 450 ns at high R and C} 2030 400 0 0 0.2 0.2 {}
+
+T {vlead: gate rail of the integrator switches} 2300 -200 0 0 0.3 0.3 {}
+T {The amplifier sets vlead so that the replica, one switch unit with its channel centred on vcm, conducts like the poly resistor R1R + R2R: the switches then track the ladder resistors, which the trim law follows.} 2300 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M16 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 200 0 0 {name=p301 lab=ibias}
+C {lab_pin.sym} 2320 200 0 0 {name=p302 lab=vssa}
+C {lab_pin.sym} 2320 170 0 0 {name=p303 lab=pg}
+C {lab_pin.sym} 2320 230 0 0 {name=p304 lab=vssa}
+T {copy of the input diode, 20 uA} 2260 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 0 0 0 {name=M17 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2530 0 0 0 {name=p305 lab=pg}
+C {lab_pin.sym} 2570 0 0 0 {name=p306 lab=vdda}
+C {lab_pin.sym} 2570 -30 0 0 {name=p307 lab=vdda}
+C {lab_pin.sym} 2570 30 0 0 {name=p308 lab=pg}
+T {pfet diode, 20 uA, 8 units of 1/1} 2510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=p309 lab=pg}
+C {lab_pin.sym} 2820 0 0 0 {name=p310 lab=vdda}
+C {lab_pin.sym} 2820 -30 0 0 {name=p311 lab=vdda}
+C {lab_pin.sym} 2820 30 0 0 {name=p312 lab=xa}
+T {2.5 uA into the replica, one unit} 2760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3050 0 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3030 0 0 0 {name=p313 lab=pg}
+C {lab_pin.sym} 3070 0 0 0 {name=p314 lab=vdda}
+C {lab_pin.sym} 3070 -30 0 0 {name=p315 lab=vdda}
+C {lab_pin.sym} 3070 30 0 0 {name=p316 lab=xb}
+T {2.5 uA into the resistor, one unit} 3010 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M20 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 0 0 0 {name=p317 lab=pg}
+C {lab_pin.sym} 3320 0 0 0 {name=p318 lab=vdda}
+C {lab_pin.sym} 3320 -30 0 0 {name=p319 lab=vdda}
+C {lab_pin.sym} 3320 30 0 0 {name=p320 lab=td}
+T {20 uA, amplifier tail, 8 units} 3260 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=M21 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 200 0 0 {name=p321 lab=td}
+C {lab_pin.sym} 3320 200 0 0 {name=p322 lab=vssa}
+C {lab_pin.sym} 3320 170 0 0 {name=p323 lab=td}
+C {lab_pin.sym} 3320 230 0 0 {name=p324 lab=vssa}
+T {tail diode, wide for a low vdsat} 3260 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3550 400 0 0 {name=M22 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3530 400 0 0 {name=p325 lab=td}
+C {lab_pin.sym} 3570 400 0 0 {name=p326 lab=vssa}
+C {lab_pin.sym} 3570 370 0 0 {name=p327 lab=tail}
+C {lab_pin.sym} 3570 430 0 0 {name=p328 lab=vssa}
+T {tail 20 uA: keeps 50 mV at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}
+C {lab_pin.sym} 3570 200 0 0 {name=p330 lab=vssa}
+C {lab_pin.sym} 3570 170 0 0 {name=p331 lab=ld}
+C {lab_pin.sym} 3570 230 0 0 {name=p332 lab=tail}
+T {lvt pair: inputs sit at vcm; xa on the output side, the second stage inverts} 3510 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 200 0 0 {name=M24 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3780 200 0 0 {name=p333 lab=xa}
+C {lab_pin.sym} 3820 200 0 0 {name=p334 lab=vssa}
+C {lab_pin.sym} 3820 170 0 0 {name=p335 lab=out1}
+C {lab_pin.sym} 3820 230 0 0 {name=p336 lab=tail}
+T {lvt pair} 3760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3530 0 0 0 {name=p337 lab=ld}
+C {lab_pin.sym} 3570 0 0 0 {name=p338 lab=vdda}
+C {lab_pin.sym} 3570 -30 0 0 {name=p339 lab=vdda}
+C {lab_pin.sym} 3570 30 0 0 {name=p340 lab=ld}
+T {load diode} 3510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3780 0 0 0 {name=p341 lab=ld}
+C {lab_pin.sym} 3820 0 0 0 {name=p342 lab=vdda}
+C {lab_pin.sym} 3820 -30 0 0 {name=p343 lab=vdda}
+C {lab_pin.sym} 3820 30 0 0 {name=p344 lab=out1}
+T {load} 3760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M27 L=0.15 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=vlead}
+C {lab_pin.sym} 2820 200 0 0 {name=p346 lab=vssa}
+C {lab_pin.sym} 2820 170 0 0 {name=p347 lab=xa}
+C {lab_pin.sym} 2820 230 0 0 {name=p348 lab=yb}
+T {replica: one switch unit, triode at 25 mV} 2760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 200 0 0 {name=R1R W=1.41 L=21.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3050 170 0 0 {name=p349 lab=xb}
+C {lab_pin.sym} 3050 230 0 0 {name=p350 lab=vcm}
+C {lab_pin.sym} 3030 200 0 0 {name=p351 lab=vssa}
+T {half of R, set on the ac bench at the five corners} 3080 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 400 0 0 {name=R2R W=1.41 L=21.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3050 370 0 0 {name=p352 lab=vcm}
+C {lab_pin.sym} 3050 430 0 0 {name=p353 lab=yb}
+C {lab_pin.sym} 3030 400 0 0 {name=p354 lab=vssa}
+T {other half} 3080 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=M28 L=3 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 400 0 0 {name=p355 lab=nd}
+C {lab_pin.sym} 2820 400 0 0 {name=p356 lab=vssa}
+C {lab_pin.sym} 2820 370 0 0 {name=p357 lab=yb}
+C {lab_pin.sym} 2820 430 0 0 {name=p358 lab=vssa}
+T {two units of M34: sinks both 2.5 uA, so the vcm tap carries no net current} 2760 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 -250 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2530 -250 0 0 {name=p359 lab=pdb_a}
+C {lab_pin.sym} 2570 -250 0 0 {name=p360 lab=vdda}
+C {lab_pin.sym} 2570 -280 0 0 {name=p361 lab=vdda}
+C {lab_pin.sym} 2570 -220 0 0 {name=p362 lab=pg}
+T {pd clamp} 2510 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3550 -250 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3530 -250 0 0 {name=p363 lab=pdb_a}
+C {lab_pin.sym} 3570 -250 0 0 {name=p364 lab=vdda}
+C {lab_pin.sym} 3570 -280 0 0 {name=p365 lab=vdda}
+C {lab_pin.sym} 3570 -220 0 0 {name=p366 lab=ld}
+T {pd clamp} 3510 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 600 0 0 {name=p367 lab=pd_a}
+C {lab_pin.sym} 3320 600 0 0 {name=p368 lab=vssa}
+C {lab_pin.sym} 3320 570 0 0 {name=p369 lab=td}
+C {lab_pin.sym} 3320 630 0 0 {name=p370 lab=vssa}
+T {pd clamp} 3260 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 600 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3780 600 0 0 {name=p371 lab=pd_a}
+C {lab_pin.sym} 3820 600 0 0 {name=p372 lab=vssa}
+C {lab_pin.sym} 3820 570 0 0 {name=p373 lab=vlead}
+C {lab_pin.sym} 3820 630 0 0 {name=p374 lab=vssa}
+T {pd clamp: vlead to vssa opens every switch} 3760 660 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2550 400 0 0 {name=M33 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2530 400 0 0 {name=p400 lab=pg}
+C {lab_pin.sym} 2570 400 0 0 {name=p401 lab=vdda}
+C {lab_pin.sym} 2570 370 0 0 {name=p402 lab=vdda}
+C {lab_pin.sym} 2570 430 0 0 {name=p403 lab=nd}
+T {2.5 uA, one unit} 2510 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 600 0 0 {name=M34 L=3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2530 600 0 0 {name=p404 lab=nd}
+C {lab_pin.sym} 2570 600 0 0 {name=p405 lab=vssa}
+C {lab_pin.sym} 2570 570 0 0 {name=p406 lab=nd}
+C {lab_pin.sym} 2570 630 0 0 {name=p407 lab=vssa}
+T {sink diode, one unit} 2510 660 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4050 0 0 0 {name=M35 L=2 W=16 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4030 0 0 0 {name=p501 lab=out1}
+C {lab_pin.sym} 4070 0 0 0 {name=p502 lab=vdda}
+C {lab_pin.sym} 4070 -30 0 0 {name=p503 lab=vdda}
+C {lab_pin.sym} 4070 30 0 0 {name=p504 lab=vlead}
+T {second stage, 20 uA on four load units, twice M25: out1 rests where ld does, so the pair has no systematic offset} 4010 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4050 200 0 0 {name=M36 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4030 200 0 0 {name=p505 lab=td}
+C {lab_pin.sym} 4070 200 0 0 {name=p506 lab=vssa}
+C {lab_pin.sym} 4070 170 0 0 {name=p507 lab=vlead}
+C {lab_pin.sym} 4070 230 0 0 {name=p508 lab=vssa}
+T {second-stage sink, 20 uA} 4010 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 70 0 0 {name=p509 lab=vlead}
+C {lab_pin.sym} 4300 130 0 0 {name=p510 lab=out1}
+T {Miller 4 pF: the loop gain rises in weak inversion at ss_cold, and the switch gates put 2-3 pF on vlead} 4330 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4050 -250 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4030 -250 0 0 {name=p511 lab=pdb_a}
+C {lab_pin.sym} 4070 -250 0 0 {name=p512 lab=vdda}
+C {lab_pin.sym} 4070 -280 0 0 {name=p513 lab=vdda}
+C {lab_pin.sym} 4070 -220 0 0 {name=p514 lab=out1}
+T {pd clamp} 4010 -190 0 0 0.2 0.2 {}

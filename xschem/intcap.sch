@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {integrator capacitor, one side: Cfix + code x Cu} -200 -200 0 0 0.3 0.3 {}
+T {lvt switches, gates at vlead or at bits that swing 0 to vlead: their on-resistance tracks the bias cell's replica} -200 -160 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=out}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vg}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=b0}
@@ -12,7 +13,7 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=b1}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=b2}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=b3}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=rst}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=vdda}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=vlead}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=vssa}
 
 T {Cfix = 12.6 Cu in four plates of 393.7 fF} 0 -120 0 0 0.2 0.2 {}
@@ -28,23 +29,23 @@ C {lab_pin.sym} 200 30 0 0 {name=p15 lab=nfix}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C4 model=cap_mim_m3_1 W=13.88 L=13.88 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=p16 lab=out}
 C {lab_pin.sym} 300 30 0 0 {name=p17 lab=nfix}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1 L=0.15 W=0.624 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 100 0 0 {name=p18 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M1 L=0.15 W=2.81 nf=1 mult=26 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 100 0 0 {name=p18 lab=vlead}
 C {lab_pin.sym} 420 70 0 0 {name=p19 lab=nfix}
 C {lab_pin.sym} 420 130 0 0 {name=p20 lab=vg}
 C {lab_pin.sym} 420 100 0 0 {name=p21 lab=vssa}
-T {always on; 13 x 0.624 gives Ron = Ron(unit)/12.6, and mult keeps the unit's model bin (nf > 1 selects a wrong bin in ngspice)} 360 160 0 0 0.2 0.2 {}
+T {on while vlead is up; 26 x 2.81 = 12.6 Cu worth of units, and mult keeps the unit's model bin (nf > 1 selects a wrong bin in ngspice)} 360 160 0 0 0.2 0.2 {}
 
 T {Cu 125 fF with the 0.15 um edge growth} 600 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C5 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=p22 lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=p23 lab=n0}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M2 L=0.15 W=2.9 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=p24 lab=b0}
 C {lab_pin.sym} 620 70 0 0 {name=p25 lab=n0}
 C {lab_pin.sym} 620 130 0 0 {name=p26 lab=vg}
 C {lab_pin.sym} 620 100 0 0 {name=p27 lab=vssa}
-T {unit switch: Ron x Cu = 0.62 ns lead at tt, set on the ac bench for a 1.0 dB last peak at code 8} 560 160 0 0 0.2 0.2 {}
+T {two 2.9/0.15 units a Cu: the bias cell's replica is one unit, so every branch has the same Ron x C} 560 160 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C6 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=p28 lab=out}
@@ -52,12 +53,12 @@ C {lab_pin.sym} 800 30 0 0 {name=p29 lab=n1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C7 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=p30 lab=out}
 C {lab_pin.sym} 900 30 0 0 {name=p31 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M3 L=0.15 W=0.64 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M3 L=0.15 W=2.9 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 100 0 0 {name=p32 lab=b1}
 C {lab_pin.sym} 920 70 0 0 {name=p33 lab=n1}
 C {lab_pin.sym} 920 130 0 0 {name=p34 lab=vg}
 C {lab_pin.sym} 920 100 0 0 {name=p35 lab=vssa}
-T {2 units} 860 160 0 0 0.2 0.2 {}
+T {4 units} 860 160 0 0 0.2 0.2 {}
 T {2 Cu} 800 -120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C8 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
@@ -72,12 +73,12 @@ C {lab_pin.sym} 1300 30 0 0 {name=p41 lab=n2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C11 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p42 lab=out}
 C {lab_pin.sym} 1400 30 0 0 {name=p43 lab=n2}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=M4 L=0.15 W=2.9 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 100 0 0 {name=p44 lab=b2}
 C {lab_pin.sym} 1420 70 0 0 {name=p45 lab=n2}
 C {lab_pin.sym} 1420 130 0 0 {name=p46 lab=vg}
 C {lab_pin.sym} 1420 100 0 0 {name=p47 lab=vssa}
-T {4 units} 1360 160 0 0 0.2 0.2 {}
+T {8 units} 1360 160 0 0 0.2 0.2 {}
 T {4 Cu} 1100 -120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C12 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
@@ -104,12 +105,12 @@ C {lab_pin.sym} 2200 30 0 0 {name=p61 lab=n3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=C19 model=cap_mim_m3_1 W=7.755 L=7.755 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -30 0 0 {name=p62 lab=out}
 C {lab_pin.sym} 2300 30 0 0 {name=p63 lab=n3}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M5 L=0.15 W=0.64 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 100 0 0 {name=M5 L=0.15 W=2.9 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 100 0 0 {name=p64 lab=b3}
 C {lab_pin.sym} 2320 70 0 0 {name=p65 lab=n3}
 C {lab_pin.sym} 2320 130 0 0 {name=p66 lab=vg}
 C {lab_pin.sym} 2320 100 0 0 {name=p67 lab=vssa}
-T {8 units} 2260 160 0 0 0.2 0.2 {}
+T {16 units} 2260 160 0 0 0.2 0.2 {}
 T {8 Cu} 1600 -120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=M6 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

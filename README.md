@@ -13,7 +13,7 @@ cascodeladder is a hard-macro channel-select filter for one I or Q channel of a 
                   each Ik: one OTA, two capacitor banks; neighbours coupled by res_high_po
 ```
 
-Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a binary capacitor bank on each side. The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. The ladder's resistors and signs come from `design/ladder.tcl`.
+Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a binary capacitor bank on each side. The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. Its gate rail vlead comes from a replica loop in the bias block that holds one switch unit at the conductance of a poly resistor, so the lead follows the ladder resistors over the corners. The ladder's resistors and signs come from `design/ladder.tcl`.
 
 ## Results
 
@@ -21,23 +21,26 @@ Every figure below is on the schematic (leaf cells netlisted from xschem, estima
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| edge (after trim) | 9.7 to 10.3 MHz | 10.13 (tt), 4.36 (ss_cold) | worst corner | missed at ss_cold and ss_hot, pending |
+| edge (after trim) | 9.7 to 10.3 MHz | 9.72 (code 4) | ss_cold, the worst of five corners | met |
 | edge_code8 | 9.5 to 10.5 MHz | 9.66 | tt | met |
-| atten20 | at least 45 dB | 41.2 | ss_cold | missed, pending |
-| noise | at most 450 uVrms | 355.7 | ss_hot | met |
-| noise_300k | quoted | 335.9 | tt | quoted |
-| psrr | at least 40 dB | 47.4 | worst of 8 seeds, 5 corners | met |
-| wake | at most 2 us | 1.63 | worst corner | met |
-| pd_current | at most 1 uA | 0.0066 | ff_hot, vddd 1.62 and 1.98 | met |
-| power | at most 25 mW | 18.06 | tt | met |
+| atten20 | at least 45 dB | 54.3 | ss_hot, worst | met |
+| noise | at most 450 uVrms | 391.3 | ss_hot | met |
+| noise_300k | quoted | 338.7 | tt | quoted |
+| psrr | at least 40 dB | 55.2 | worst of 8 seeds at 5 corners | met |
+| wake | at most 2 us | 1.44 | worst corner | met |
+| pd_current | at most 1 uA | 0.027 | ff_hot, vddd 1.62 and 1.98 | met |
+| power | at most 25 mW | 18.2 | tt | met |
 | func_tt | -0.5 to 0.5 dB | 0.18 | tt | met |
-| func | -0.5 to 0.5 dB | 0.19 | worst corner | met |
-| stab_dm | at least 60 deg | 107.5 | worst OTA, worst corner | met |
-| stab_cm | at least 45 deg | 74.4 | worst OTA, worst corner | met |
-| startup | at most 50 mV | 14.2 | worst start, worst corner | met |
-| headroom | at least 0 mV | 80.2 | ss_cold | met |
-| ripple (stretch) | at most 1.5 dB | 3.27 | ff_hot | missed |
+| func | -0.5 to 0.5 dB | 0.21 | worst corner | met |
+| stab_dm | at least 60 deg | 112.1 | worst OTA, worst corner | met |
+| stab_cm | at least 45 deg | 74.0 | worst OTA, worst corner | met |
+| startup | at most 50 mV | 14.3 | worst start, worst corner | met |
+| headroom | at least 0 mV | 15.1 | ss_cold | met |
+| edge_slow_room (project row) | 9.7 to 10.3 MHz | 9.94 (code 3) | slow, 1.62 V, 27 C | met |
+| ripple (stretch) | at most 1.5 dB | 1.53 | ff_hot | missed |
 | model_edge, im3, seq_* | | | | not built yet |
+
+The selected codes are 7 at tt, 4 at ss_cold, 2 at ss_hot, 15 at ff_cold and 13 at ff_hot; the ac bench prints every code's edge and last ripple peak at each corner.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
 
@@ -65,7 +68,7 @@ ngspice 45 with its Icarus co-simulation (d_cosim, ivlng), xschem, Icarus Verilo
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells: ota, intcap, bias, lvlshift |
+| xschem/ | leaf cells: ota, intcap, bias, lvlshift, bitdrive |
 | spice/ | hand-written levels above: integrator, cascodeladder, the sequencer's co-simulation wrapper |
 | design/ | ladder synthesis (design/ladder.tcl) and the OTA's device table (design/ota_schematic.tcl, which types out xschem/ota.sch) |
 | benches/ | ngspice decks and the two command benches (tran, headroom), the trim search |

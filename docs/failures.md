@@ -15,3 +15,15 @@ A unit W of 0.58 um over-compensated: the peak fell to 0.97 dB and the edge at c
 The co-simulated sequencer (d_cosim with Icarus) serves exactly one analysis a process: a second analysis, or an operating point before the transient, leaves its outputs at 0 with a warning about mismatched input counts, and two instances in one circuit crash ngspice.
 The tran bench therefore runs its trim search as its own ngspice run on the released filter (a second circuit of the same netlist) and gives the chosen code to the transient's circuit, which runs one analysis only (benches/tran.tcl).
 The same co-simulation starts its outputs at 0 at the operating point, so the transient begins with pd high and every integrator released for its first nanoseconds; the shorts rise within 4 ns of the start, long before pd falls at 200 ns.
+
+## The switch lead over-compensated the slow corners
+
+The first five-corner run (`signoff run signoff/cascodeladder.toml`, switches nfet_01v8 with their gates at vdda) read the edge at 4.36 MHz at ss_cold and 4.55 MHz at ss_hot, and atten20 at 41.2 dB at ss_cold.
+At 1.62 V on the slow corner the switches' gate drive above vcm and the threshold is small, so their on-resistance was about three times its typical value and the lead exceeded the OTA's lag.
+The last ripple peak then sank below the DC gain (0.65 to 0.8 dB above it, against the Chebyshev's 1 dB at the first peaks) and the last fall through the DC gain moved to the first ripple dip, as design review finding R1 foresaw; the fast corners went the other way (last peak 2.5 to 3.3 dB).
+We moved the switches to nfet_01v8_lvt and drive their gates from a rail vlead instead of vdda.
+
+A diode-connected replica that sets vlead from a bias current (switch conductance following sqrt(mobility x current), as the OTA's gm does) was tried first in scratch benches, with ideal current sources, and dropped: at L = 0.15 um the diode's saturated gm bears no fixed relation to a triode switch's conductance, and the current needed for a 1.1 dB last peak ranged 2.4 times over the corners.
+The conductance that the corners need moves only about 13% either way, in the same direction as the poly resistors' conductance.
+vlead therefore comes from a loop in the bias block that holds one switch unit, its channel centred on vcm, at the conductance of a res_high_po resistor carrying the same current.
+The next five-corner run met every edge (worst 9.72 MHz at ss_cold) and put the last peak between 0.99 and 1.53 dB at the selected codes; ff_hot at 1.53 dB is the remaining miss of the ripple stretch row.

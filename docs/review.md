@@ -4,18 +4,18 @@ The plan was reviewed before any circuit existed. Each finding below names the t
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| R1 | The OTA's excess phase (1.3 to 2.9 deg over corners) peaks the Q = 8 pair, and a fixed lead over- or under-compensates at the ends | high | Lead from the on-resistance of the switch in series with every capacitor branch, with one time constant in every branch so that it does not move with the code | ac bench prints each code's edge and last peak above the DC gain (trim_edge_mhz_codeN, trim_peak_db_codeN) at each corner | At tt the last peak is 0.99 dB at codes 5 to 15. The lead does not track yet: the slow corners over-compensate (peak 0.65 to 0.8 dB, edge misread low) and the fast ones under-compensate (2.5 to 3.3 dB). Open, listed under edge |
-| R2 | Finite wt lowers each integrator's gain; the trim law must reach ff_cold | high | Resistors predistorted by 1 + sum(G)/(C wt) (design/ladder.tcl); trim law C(k) = Cref (0.63 + 0.05 k) | ac bench trim table at every corner; rows edge and edge_code8 | edge_code8 met (9.66 MHz); code 15 reaches ff_cold (10.21 MHz); the re-fit of the law waits for a lead that tracks |
-| R3 | The CMFB loop cannot be probed once the OTA is one cell | medium | cmo and cmi are separate OTA pins, joined in the integrator through a 0 V source and a 0 A source | stab bench, CM loop of each OTA in place | stab_cm 74 deg worst, met |
-| R4 | Noise budget short on its largest term | high | Cref 2.5 pF a side; the noise bench splits the ladder's and the transistors' shares | noise bench (benches/noise_shares.tcl prints the shares) | 355.7 uVrms at ss_hot, met; at tt the ladder gives 265 and the transistors 214, above their 150 budget, through the OTA's folding sinks' flicker noise |
-| R5 | Wake-up budget and the worst tone phase | medium | Tone locked to the clock, peak at I1's release; precharge 8 cycles | tran bench (input_phase_at_release_deg, wake_us) | wake 1.63 us worst, met; the four-phase sweep is not built yet |
-| R6 | Power-down current depends on history; floating CS gates | high | First-stage outputs clamped to vssa; bench current from its own supply | pd bench: settled transient from the active state and an operating point | 0.0066 uA at ff_hot, met |
-| R7 | A second stable state with the outputs high | high | CMFB sets the whole folding-sink current; vcm falls to vssa when off | startup bench: dead supply, and every OTA output at vdda and at vssa, shorted and released | 14.2 mV worst, met |
-| R8 | headroom cannot be read through renumbered devices, and switches read negative | medium | One dump of every device, classified by its gate net inside its own leaf; switches, clamps and level shifters left out | headroom bench (benches/headroom.tcl) and tests/headroom.test | 80.2 mV at ss_cold, met; the classifier's tests pass |
+| R1 | The OTA's excess phase (1.3 to 2.9 deg over corners) peaks the Q = 8 pair, and a fixed lead over- or under-compensates at the ends | high | Lead from the on-resistance of the lvt switch in series with every capacitor branch, one time constant in every branch so that it does not move with the code; the switch gates sit on vlead, which a replica loop in the bias block holds at a poly resistor's conductance | ac bench prints each code's edge and last peak above the DC gain (trim_edge_mhz_codeN, trim_peak_db_codeN) at each corner | Last peak at the selected code 0.99 to 1.53 dB over the five corners, never sunk below the DC gain; ff_hot stands 0.33 dB over the 0.2 deg band (ripple 1.53 dB, the stretch row), because the switch conductance and the OTA part at the fast, hot corner |
+| R2 | Finite wt lowers each integrator's gain; the trim law must reach ff_cold | high | Resistors predistorted by 1 + sum(G)/(C wt) (design/ladder.tcl); trim law C(k) = Cref (0.63 + 0.05 k) | ac bench trim table at every corner; rows edge and edge_code8 | edge met at every corner (worst 9.72 MHz at ss_cold, code 4), edge_code8 9.66 MHz; code 15 reaches ff_cold (9.98 MHz); the law is not re-fitted yet, so ss_cold lands 2.8% from its nearest code |
+| R3 | The CMFB loop cannot be probed once the OTA is one cell | medium | cmo and cmi are separate OTA pins, joined in the integrator through a 0 V source and a 0 A source | stab bench, CM loop of each OTA in place | stab_cm 74.0 deg worst, met |
+| R4 | Noise budget short on its largest term | high | Cref 2.5 pF a side; the noise bench splits the ladder's and the transistors' shares | noise bench (benches/noise_shares.tcl prints the shares) | 391.3 uVrms at ss_hot, met: the ladder gives 309.9 and the transistors 238.9, above their 150 budget, mostly the flicker noise of the OTA's folding sinks |
+| R5 | Wake-up budget and the worst tone phase | medium | Tone locked to the clock, peak at I1's release; precharge 8 cycles | tran bench (input_phase_at_release_deg, wake_us) | wake 1.44 us worst, met; the four-phase sweep is not built yet |
+| R6 | Power-down current depends on history; floating CS gates | high | First-stage outputs clamped to vssa; bench current from its own supply | pd bench: settled transient from the active state and an operating point | 0.027 uA at ff_hot, met |
+| R7 | A second stable state with the outputs high | high | CMFB sets the whole folding-sink current; vcm falls to vssa when off | startup bench: dead supply, and every OTA output at vdda and at vssa, shorted and released | 14.3 mV worst, met |
+| R8 | headroom cannot be read through renumbered devices, and switches read negative | medium | One dump of every device, classified by its gate net inside its own leaf; switches, clamps and level shifters left out | headroom bench (benches/headroom.tcl) and tests/headroom.test | 15.1 mV at ss_cold, met (the vlead amplifier's tail is the worst device); the classifier's tests pass |
 | R9 | The trim search cannot run where the sequencer holds every integrator shorted | high | The tran bench searches on a second circuit of the same netlist, in its own ngspice run, and gives the code to the transient | tran bench prints trim_code and tran_code | Runs at every corner |
-| R10 | ready rises before the output is valid | medium | Settle count of 19 cycles after the last release | tran bench prints ready_err_pct | 0.04% at tt |
+| R10 | ready rises before the output is valid | medium | Settle count of 19 cycles after the last release | tran bench prints ready_err_pct | 0.31% worst, at five corners |
 | R11 | A model without each integrator's phase misses the edge | high | Per-integrator tau and phase from block runs | model bench | Not built yet (listed) |
-| R12 | The lead's own pole costs loop phase; the OTA needs margin before the lead | high | OTA sized for more than 72 deg before the lead | stab bench at the selected code, codes 0 and 15 printed beside it | stab_dm 107.5 deg worst, met |
-| S1 | A slow die at room temperature lies between the trim law's corner points | medium | Fit the law for the worst target over the whole range, not the five corners | Row edge_slow_room of signoff/cascodeladder.toml (slow, 1.62 V, 27 C) | Fails for now with the edge row's cause (the slow lead); listed |
+| R12 | The lead's own pole costs loop phase; the OTA needs margin before the lead | high | OTA sized for more than 72 deg before the lead | stab bench at the selected code, codes 0 and 15 printed beside it | stab_dm 112.1 deg worst, met |
+| S1 | A slow die at room temperature lies between the trim law's corner points | medium | Fit the law for the worst target over the whole range, not the five corners | Row edge_slow_room of signoff/cascodeladder.toml (slow, 1.62 V, 27 C) | 9.94 MHz at code 3, met; the law is not re-fitted for the whole range yet |
 
 S1 comes from a second review of the plan. Nothing was simulated in either review; the statuses above come from the sign-off run of this commit.

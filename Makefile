@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical signoff test clean
+.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean
 
 all: schematics netlist rtl
 
@@ -39,6 +39,12 @@ ladder:
 typical: all
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) tran --corner tt
+
+# wake-up at four phases of the tone against I1's release, five corners; the table is committed
+wake-phases: all
+	signoff sim $(CONFIG) tran --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  --at tone_offset=0,90,180,270 -j $$(nproc) > build/wake_phases.log 2>&1 || { tail build/wake_phases.log; exit 1; }
+	tclsh benches/wake_phases.tcl build/wake_phases.log > docs/wake_phases.md
 
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: all

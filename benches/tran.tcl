@@ -8,7 +8,11 @@ source [file join [file dirname [info script]] deck.tcl]
 
 # I1 is released 751 ns after pd falls at 200 ns (the sequencer's count at 20 MHz, read
 # from this bench's t_release_i1); the tone's phase puts its peak there, the worst phase
+# A sweep of the release phase (make wake-phases) moves the tone by the parameter tone_offset.
 set tone_phase 107.6
+if {[info exists ::env(SIGNOFF_TONE_OFFSET)]} {
+    set tone_phase [expr {$tone_phase + $::env(SIGNOFF_TONE_OFFSET)}]
+}
 
 proc main {} {
     set log [deck::run trim [deck::trim_deck "tran: trim search on the released filter" ".param ibias_on=1" ""]]

@@ -50,6 +50,10 @@ Simulate the filter at typical (the response after trim, then the wake-up from p
 
     make typical
 
+Sweep the tone's phase at I1's release over four phases at the five corners, which rewrites docs/wake_phases.md:
+
+    make wake-phases
+
 Run the tests, as CI does (the ladder check, the measurement scripts' own tests, and the whole sign-off):
 
     make test

@@ -8,7 +8,7 @@ The plan was reviewed before any circuit existed. Each finding below names the t
 | R2 | Finite wt lowers each integrator's gain; the trim law must reach ff_cold | high | Resistors predistorted by 1 + sum(G)/(C wt) (design/ladder.tcl); trim law C(k) = Cref (0.63 + 0.05 k) | ac bench trim table at every corner; rows edge and edge_code8 | edge met at every corner (worst 9.72 MHz at ss_cold, code 4), edge_code8 9.66 MHz; code 15 reaches ff_cold (9.98 MHz); the law is not re-fitted yet, so ss_cold lands 2.8% from its nearest code |
 | R3 | The CMFB loop cannot be probed once the OTA is one cell | medium | cmo and cmi are separate OTA pins, joined in the integrator through a 0 V source and a 0 A source | stab bench, CM loop of each OTA in place | stab_cm 74.0 deg worst, met |
 | R4 | Noise budget short on its largest term | high | Cref 2.5 pF a side; the noise bench splits the ladder's and the transistors' shares | noise bench (benches/noise_shares.tcl prints the shares) | 391.3 uVrms at ss_hot, met: the ladder gives 309.9 and the transistors 238.9, above their 150 budget, mostly the flicker noise of the OTA's folding sinks |
-| R5 | Wake-up budget and the worst tone phase | medium | Tone locked to the clock, peak at I1's release; precharge 8 cycles | tran bench (input_phase_at_release_deg, wake_us) | wake 1.44 us worst, met; the four-phase sweep is not built yet |
+| R5 | Wake-up budget and the worst tone phase | medium | Tone locked to the clock, peak at I1's release; precharge 8 cycles | tran bench (input_phase_at_release_deg, wake_us) | wake 1.44 us worst, met; `make wake-phases` (docs/wake_phases.md) confirms the peak as the worst phase, 1.44 us against 0.99 us at the zero crossings |
 | R6 | Power-down current depends on history; floating CS gates | high | First-stage outputs clamped to vssa; bench current from its own supply | pd bench: settled transient from the active state and an operating point | 0.027 uA at ff_hot, met |
 | R7 | A second stable state with the outputs high | high | CMFB sets the whole folding-sink current; vcm falls to vssa when off | startup bench: dead supply, and every OTA output at vdda and at vssa, shorted and released | 14.3 mV worst, met |
 | R8 | headroom cannot be read through renumbered devices, and switches read negative | medium | One dump of every device, classified by its gate net inside its own leaf; switches, clamps and level shifters left out | headroom bench (benches/headroom.tcl) and tests/headroom.test | 15.1 mV at ss_cold, met (the vlead amplifier's tail is the worst device); the classifier's tests pass |

@@ -16,9 +16,6 @@ echo "edge_code8_mhz = $trim_edge_code8"
 * the selected code; with no edge at any code the row reads 0
 if $trim_code < 0
   echo "edge_mhz = 0"
-  alterparam code = 8
-else
-  alterparam code = $trim_code
 end
 reset
 ac dec 100 10k 40meg

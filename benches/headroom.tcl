@@ -127,8 +127,7 @@ proc headroom::main {} {
     set subckts [subckts "$netlist\n$levels"]
     set devices [devices $subckts cascodeladder xdut]
 
-    set extra "if \$trim_code < 0\n  echo \"headroom: no code gives an edge, taken at code 8\"\n  set trim_code = 8\nend\n"
-    append extra "alterparam code = \$trim_code\nreset\nop\n"
+    set extra "reset\nop\n"
     foreach device $devices {
         set path [lindex $device 0]
         foreach key {vds vdsat id} { append extra "print @$path\[$key\]\n" }

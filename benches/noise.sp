@@ -10,11 +10,6 @@
 .control
 set trim_out = "v(outp) - v(outn)"
 .include trim.inc
-if $trim_code < 0
-  echo "noise: no code gives an edge, the noise is taken at code 8"
-  set trim_code = 8
-end
-alterparam code = $trim_code
 reset
 noise v(outp,outn) vsig_p dec 40 1k 20meg 1
 setplot noise2

@@ -12,11 +12,6 @@
 .control
 set trim_out = "v(outp) - v(outn)"
 .include trim.inc
-if $trim_code < 0
-  echo "psrr: no code gives an edge, the psrr is taken at code 8"
-  set trim_code = 8
-end
-alterparam code = $trim_code
 alterparam ac_in = 0
 alterparam ripple_ac = 0.05
 reset

@@ -10,16 +10,12 @@
 .control
 set trim_out = "v(outp) - v(outn)"
 .include trim.inc
-if $trim_code < 0
-  echo "stab: no code gives an edge, the margins are taken at code 8"
-  set trim_code = 8
-end
 
 * Middlebrook's double injection: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run,
 * Ti from the current run; an integrator's outputs are its parent's nets oKp, oKn
 set pm_dm_deg = 1000
 set pm_cm_deg = 1000
-foreach selected $trim_code 0 15
+foreach selected $trim_used 0 15
   alterparam code = $selected
   foreach k 1 2 3 4 5 6
     alterparam probe = $k
@@ -40,7 +36,7 @@ foreach selected $trim_code 0 15
     .include margin.inc
     echo "pm_dm_i$k = $&margin at code $selected"
     echo "ugf_dm_mhz_i$k = $&ugf_mhz at code $selected"
-    if $selected = $trim_code
+    if $selected = $trim_used
       if margin < $pm_dm_deg
         set pm_dm_deg = "$&margin"
       end
@@ -63,7 +59,7 @@ foreach selected $trim_code 0 15
     .include margin.inc
     echo "pm_cm_i$k = $&margin at code $selected"
     echo "ugf_cm_mhz_i$k = $&ugf_mhz at code $selected"
-    if $selected = $trim_code
+    if $selected = $trim_used
       if margin < $pm_cm_deg
         set pm_cm_deg = "$&margin"
       end

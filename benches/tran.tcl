@@ -16,12 +16,8 @@ if {[info exists ::env(SIGNOFF_TONE_OFFSET)]} {
 
 proc main {} {
     set log [deck::run trim [deck::trim_deck "tran: trim search on the released filter" ".param ibias_on=1" ""]]
-    set code [deck::figure $log trim_code]
-    puts "trim_code = $code"
-    if {$code < 0} {
-        puts "tran: no code gives an edge, the transient runs at code 8"
-        set code 8
-    }
+    puts "trim_code = [deck::figure $log trim_code]"
+    set code [deck::figure $log trim_used]
     puts "tran_code = $code"
 
     set folder $::env(SIGNOFF_DIR)
@@ -32,8 +28,12 @@ proc main {} {
 
     set text [deck::head "tran: the macro from power-down to a filtered tone" {spice/integrator.sp spice/cascodeladder.sp}]
     append text $sequencer "\n"
-    append text ".param code=$code probe=0 dm_v=0 dm_i=0 cm_v=0 cm_i=0 ramp=0 ac_in=0 ripple_ac=0\n"
-    append text ".param tone_vpk=0.5 tone_hz=1meg tone_phase=$::tone_phase ibias_on=1 t_pd=200n\n"
+    # the usual bench parameters, with the code, the tone and no AC input
+    set params [deck::expand defaults.inc]
+    foreach {from to} [list code=8 code=$code ac_in=1 ac_in=0 tone_vpk=0 tone_vpk=0.5 tone_phase=90 tone_phase=$::tone_phase] {
+        if {![regsub "(\\s)${from}(\\s)" $params "\\1${to}\\2" params]} { error "defaults.inc has no $from" }
+    }
+    append text $params ".param ibias_on=1 t_pd=200n\n"
     append text [deck::expand fixture.inc] [deck::expand tran_circuit.inc]
     append text ".control\ntran 0.5n 5u 0 2n\nlet tone_phase = $::tone_phase\n" [deck::expand tran_measure.inc] ".endc\n.end\n"
     set log [deck::run tran $text]

@@ -31,3 +31,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 echo "trim_code = $trim_code"
+
+* the bench goes on at the chosen code; with no edge at any code, at code 8, and says so
+set trim_used = $trim_code
+if $trim_code < 0
+  echo "trim: no code gives an edge, this bench runs at code 8"
+  set trim_used = 8
+end
+echo "trim_used = $trim_used"
+alterparam code = $trim_used

@@ -1,4 +1,7 @@
-* stab: phase margins of every OTA loop in place, differential (feedback point) and common mode (cmo-cmi)
+* stab: phase margins of every loop in place, at the selected code and at codes 0 and 15
+* Each OTA: differential (broken at its outputs), common mode broken at its outputs (both
+* probes in phase) and at its cmo-cmi join; the bias cell's vlead loop, broken at the
+* replica's gate. benches/margin.inc reads each margin over every unity crossing.
 .include ../spice/integrator.sp
 .include ../spice/cascodeladder.sp
 .param vddd=1.8 ibias_on=1
@@ -11,10 +14,12 @@
 set trim_out = "v(outp) - v(outn)"
 .include trim.inc
 
-* Middlebrook's double injection: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run,
-* Ti from the current run; an integrator's outputs are its parent's nets oKp, oKn
+* Middlebrook's double injection: a voltage run gives tv, a current run gives half (the
+* driver's current through the probe per unit injected). An integrator's outputs are its
+* parent's nets oKp, oKn; its OTA drives op, on.
 set pm_dm_deg = 1000
 set pm_cm_deg = 1000
+set pm_vlead_deg = 1000
 foreach selected $trim_used 0 15
   alterparam code = $selected
   foreach k 1 2 3 4 5 6
@@ -35,10 +40,33 @@ foreach selected $trim_used 0 15
     let half = (i(v.xdut.xi{$k}.vdmp) - i(v.xdut.xi{$k}.vdmn))/2
     .include margin.inc
     echo "pm_dm_i$k = $&margin at code $selected"
-    echo "ugf_dm_mhz_i$k = $&ugf_mhz at code $selected"
+    echo "ugf_dm_mhz_i$k = $&ugf_mhz at code $selected, $&crossings crossings"
     if $selected = $trim_used
       if margin < $pm_dm_deg
         set pm_dm_deg = "$&margin"
+      end
+    end
+    destroy all
+
+    * common-mode loop, broken at the OTA outputs with both probes in phase
+    alterparam out_cm_v = 1
+    reset
+    ac dec 40 100k 20g
+    let tv_run = -(v(xdut.xi{$k}.op) + v(xdut.xi{$k}.on))/(v(xdut.o{$k}p) + v(xdut.o{$k}n))
+    set vrun = $curplot
+    alterparam out_cm_v = 0
+    alterparam out_cm_i = 1
+    reset
+    ac dec 40 100k 20g
+    alterparam out_cm_i = 0
+    let tv = {$vrun}.tv_run
+    let half = (i(v.xdut.xi{$k}.vdmp) + i(v.xdut.xi{$k}.vdmn))/2
+    .include margin.inc
+    echo "pm_cmout_i$k = $&margin at code $selected"
+    echo "ugf_cmout_mhz_i$k = $&ugf_mhz at code $selected, $&crossings crossings"
+    if $selected = $trim_used
+      if margin < $pm_cm_deg
+        set pm_cm_deg = "$&margin"
       end
     end
     destroy all
@@ -57,8 +85,8 @@ foreach selected $trim_used 0 15
     let tv = {$vrun}.tv_run
     let half = i(v.xdut.xi{$k}.vcm_probe)
     .include margin.inc
-    echo "pm_cm_i$k = $&margin at code $selected"
-    echo "ugf_cm_mhz_i$k = $&ugf_mhz at code $selected"
+    echo "pm_cmfb_i$k = $&margin at code $selected"
+    echo "ugf_cmfb_mhz_i$k = $&ugf_mhz at code $selected, $&crossings crossings"
     if $selected = $trim_used
       if margin < $pm_cm_deg
         set pm_cm_deg = "$&margin"
@@ -66,8 +94,32 @@ foreach selected $trim_used 0 15
     end
     destroy all
   end
+  alterparam probe = 0
+
+  * vlead loop, broken at the replica's gate; the code sets how many bit lines load vlead,
+  * so its figure is the least of the three codes
+  alterparam lead_v = 1
+  reset
+  ac dec 40 1k 10g
+  let tv_run = -v(xdut.vlead)/v(xdut.replica_gate)
+  set vrun = $curplot
+  alterparam lead_v = 0
+  alterparam lead_i = 1
+  reset
+  ac dec 40 1k 10g
+  alterparam lead_i = 0
+  let tv = {$vrun}.tv_run
+  let half = i(v.xdut.vlead_probe)
+  .include margin.inc
+  echo "pm_vlead = $&margin at code $selected"
+  echo "ugf_vlead_mhz = $&ugf_mhz at code $selected, $&crossings crossings"
+  if margin < $pm_vlead_deg
+    set pm_vlead_deg = "$&margin"
+  end
+  destroy all
 end
 echo "pm_dm_deg = $pm_dm_deg"
 echo "pm_cm_deg = $pm_cm_deg"
+echo "pm_vlead_deg = $pm_vlead_deg"
 .endc
 .end

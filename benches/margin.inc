@@ -5,12 +5,15 @@
 *         per unit of current injected on the network side, from the current run.
 * Ti = -half/(1 + half): the injected unit splits into the driver's return and the
 * network's current, and the return ratio is the ratio of the two with a minus sign.
-* It prints nothing and leaves margin (deg), ugf_mhz (at the worst crossing) and crossings.
+* It prints nothing and leaves margin (deg), ugf_mhz (at the worst crossing), crossings and
+* peak_db, the largest loop gain over the sweep (it says how far a loop with no crossing is
+* from one).
 * margin stays -1000 where the inputs are missing or not finite, or where the loop gain
 * is still above one at the sweep's last point (a crossing beyond the sweep).
 let margin = -1000
 let ugf_mhz = 0
 let crossings = 0
+let peak_db = -1000
 
 * every result starts as not-a-number, so that a line that fails leaves no earlier value
 let margin_nan = 1e300*1e300*0
@@ -40,8 +43,10 @@ let margin_above = loop_mag gt 1
 let crossings = floor(mean(abs(margin_above[1,margin_last] - margin_above[0,margin_last - 1]))*margin_last + 0.5)
 
 if margin_bad > 0
+  let peak_db = -1000
   echo "margin: the loop gain has points that are not finite"
 else
+  let peak_db = 20*log10(vecmax(loop_mag))
   if loop_mag[margin_last] > 1
     echo "margin: the loop gain is above one at the sweep's last point"
   else

@@ -104,7 +104,7 @@ proc run_case {name} {
     cd $here
     set figures [dict create]
     foreach line [split $log "\n"] {
-        if {[regexp {^(margin_[ab]|ugf_mhz_[ab]|crossings_[ab]) = (\S+)$} $line -> key value]} {
+        if {[regexp {^(margin_[ab]|ugf_mhz_[ab]|crossings_[ab]|peak_db_[ab]) = (\S+)$} $line -> key value]} {
             dict set figures $key $value
         }
         if {[regexp {^(Error:.*|margin: .*)$} $line -> message]} { dict lappend figures messages $message }
@@ -134,6 +134,11 @@ proc agrees {name} {
     join $out "; "
 }
 
+# two_pole: T(0) = 150 Rl/(Rs + Rl) = 150*2k/3k = 100; poles at 1/(2 pi (Rs||Rl) Cl) =
+# 1/(2 pi 666.7 ohm 238.732 pF) = 1.000 MHz and 1/(2 pi R2 C2) = 1/(2 pi 1k 5.30516 pF) =
+# 30.00 MHz. |T| = 100/sqrt((1 + f^2)(1 + (f/30)^2)) (f in MHz) is 1 at f = 50.8 MHz
+# ((1 + 2581)(1 + 2.868) = 9987, near 100^2); the phase there is -atan(50.8) - atan(50.8/30)
+# = -88.87 - 59.45 = -148.3 deg: 31.7 deg of margin, one crossing.
 test ideal-two-pole {the ideal break of the two-pole case: 31.7 deg at 50.8 MHz} -body {
     lassign [ideal two_pole] margin ugf count
     list [format %.1f $margin] [format %.1f $ugf] $count
@@ -143,25 +148,54 @@ test two-pole {two poles, finite source and load impedance, both probe orientati
     agrees two_pole
 } -result ok
 
+# rise_fall: the two-pole loop times a high-pass at 1/(2 pi 10k 159.155 pF) = 100 kHz. Far
+# below 100 kHz |T| = 100 f/100 kHz, one at 1 kHz, where the high-pass leads by
+# 90 - atan(0.01) = 89.4 deg and the 1 MHz pole lags by 0.06 deg: 180 - 89.4 = 90.6 deg.
+# Near 50.8 MHz the high-pass adds only +0.11 deg to the two-pole case's -148.3: 31.8 deg.
 test rise-fall {two crossings, the worse one second (31.8 deg at 50.8 MHz after 90.6 deg at 1 kHz)} -body {
     lassign [ideal rise_fall] margin ugf count
     list [format %.1f $margin] [format %.1f $ugf] $count [agrees rise_fall]
 } -result {31.8 50.8 2 ok}
 
+# worse_first: T(0) gain 6*2/3 = 4 times two high-passes at 100 kHz: with x = f/100 kHz,
+# 4 x^2/(1 + x^2) = 1 at x^2 = 1/3, f = 57.7 kHz, where the two high-passes lead by
+# 2 (90 - 30) = 120 deg and the 1 and 30 MHz poles lag by atan(0.0577) + atan(0.0019) =
+# 3.4 deg: the phase is +116.5 deg, 63.5 deg from 180. The fall through one near
+# 4 MHz (4/sqrt(1 + f^2) = 1 at 3.9 MHz, lag about 80 deg) keeps about 100 deg.
 test worse-first {two crossings, the worse one first (63.5 deg at 58 kHz before the fall near 4 MHz)} -body {
     lassign [ideal worse_first] margin ugf count
     list [format %.1f $margin] [format %.3f $ugf] $count [agrees worse_first]
 } -result {63.5 0.058 2 ok}
 
+# resonance: T(0) = 100 with a lag-lead (pole at 1/(2 pi 1591.5 ohm 1 nF) = 100 kHz, zero
+# at 1/(2 pi 7.9577 ohm 1 nF) = 20 MHz) falls through one near 12 MHz (there the lag-lead
+# gives 1.17/120 and the RLC's denominator 0.94: 100 x 0.0097/0.94 = 1.03). The series RLC
+# (f0 = 1/(2 pi sqrt(1.01321 uH 10 pF)) = 50 MHz, Q = sqrt(L/C)/R = 318.3/106.1 = 3) lifts
+# it above one again before 50 MHz and it falls after; past f0 the resonance lags by nearly
+# 180 deg on top of the lag-lead's, so the third crossing is the worst. The figures are the
+# ideal break's own bisection (proc ideal) on these values.
 test resonance {three crossings, the third the worst} -body {
     lassign [ideal resonance] margin ugf count
     list [format %.1f $margin] [format %.1f $ugf] $count [agrees resonance]
 } -result {28.5 58.3 3 ok}
 
+# below_one: the two-pole loop with 1.2*2/3 = 0.8 at DC and only falling after: no
+# crossing, 180 deg by the method's convention, and a peak of 20 log10(0.8) = -1.94 dB.
 test below-one {a loop gain below one everywhere has no crossing and reads 180 deg} -body {
     lassign [ideal below_one] margin ugf count
     list $margin $count [agrees below_one]
 } -result {180 0 ok}
+
+# peak_db, the largest loop gain over the sweep: -1.94 dB for below_one (above), and
+# 20 log10(100) = 40.0 dB for two_pole (at 10 Hz its poles take 5e-11 dB), both probes
+test peak {the largest loop gain over the sweep, both probes} -body {
+    set out {}
+    foreach name {below_one two_pole} {
+        set figures [run_case $name]
+        foreach side {a b} { lappend out [format %.2f [dict get $figures peak_db_$side]] }
+    }
+    set out
+} -result {-1.94 -1.94 40.00 40.00}
 
 test beyond-sweep {a crossing beyond the sweep gives no margin} -body {
     set figures [run_case beyond]

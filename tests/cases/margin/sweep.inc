@@ -21,6 +21,7 @@ let half = i(vpa)
 echo "margin_a = $&margin"
 echo "ugf_mhz_a = $&ugf_mhz"
 echo "crossings_a = $&crossings"
+echo "peak_db_a = $&peak_db"
 
 * probe b: the source's current runs the other way
 let tv = {$vrun}.tvb
@@ -29,3 +30,4 @@ let half = -i(vpb)
 echo "margin_b = $&margin"
 echo "ugf_mhz_b = $&ugf_mhz"
 echo "crossings_b = $&crossings"
+echo "peak_db_b = $&peak_db"

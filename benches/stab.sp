@@ -2,6 +2,14 @@
 * Each OTA: differential (broken at its outputs), common mode broken at its outputs (both
 * probes in phase) and at its cmo-cmi join; the bias cell's vlead loop, broken at the
 * replica's gate. benches/margin.inc reads each margin over every unity crossing.
+* The OTA's own CM sense (its 40 kohm resistors) sits inside the OTA on its output node, on
+* the driver's side of the output break: that break opens the ladder's CM path (outputs,
+* feedback network, input CM, the input pair's tail) with the CMFB closed, and the cmo-cmi
+* break opens the CMFB with the ladder's path closed. pm_cm_deg is the least of the two;
+* a break through both at once would need a probe inside the OTA.
+* Figures: pm_dm_deg, pm_cm_deg at the selected code (the locked rows); lead_pm_deg, the
+* vlead loop's least margin over the three codes, and lead_ugf_mhz there; each loop's
+* margin, crossing and peak gain per code, named ..._codeN.
 .include ../spice/integrator.sp
 .include ../spice/cascodeladder.sp
 .param vddd=1.8 ibias_on=1
@@ -19,8 +27,21 @@ set trim_out = "v(outp) - v(outn)"
 * parent's nets oKp, oKn; its OTA drives op, on.
 set pm_dm_deg = 1000
 set pm_cm_deg = 1000
-set pm_vlead_deg = 1000
-foreach selected $trim_used 0 15
+* figure names: NAME_iK_codeN (ngspice reads no ${k}, so the separator is a variable)
+set at_code = "_code"
+set lead_pm_deg = 1000
+set lead_ugf_mhz = 0
+* the selected code first, then codes 0 and 15, each once
+if $trim_used = 0
+  set codes = ( 0 15 )
+else
+  if $trim_used = 15
+    set codes = ( 15 0 )
+  else
+    set codes = ( $trim_used 0 15 )
+  end
+end
+foreach selected $codes
   alterparam code = $selected
   foreach k 1 2 3 4 5 6
     alterparam probe = $k
@@ -39,8 +60,9 @@ foreach selected $trim_used 0 15
     let tv = {$vrun}.tv_run
     let half = (i(v.xdut.xi{$k}.vdmp) - i(v.xdut.xi{$k}.vdmn))/2
     .include margin.inc
-    echo "pm_dm_i$k = $&margin at code $selected"
-    echo "ugf_dm_mhz_i$k = $&ugf_mhz at code $selected, $&crossings crossings"
+    echo "pm_dm_i$k$at_code$selected = $&margin"
+    echo "ugf_dm_mhz_i$k$at_code$selected = $&ugf_mhz"
+    echo "crossings_dm_i$k$at_code$selected = $&crossings"
     if $selected = $trim_used
       if margin < $pm_dm_deg
         set pm_dm_deg = "$&margin"
@@ -62,8 +84,10 @@ foreach selected $trim_used 0 15
     let tv = {$vrun}.tv_run
     let half = (i(v.xdut.xi{$k}.vdmp) + i(v.xdut.xi{$k}.vdmn))/2
     .include margin.inc
-    echo "pm_cmout_i$k = $&margin at code $selected"
-    echo "ugf_cmout_mhz_i$k = $&ugf_mhz at code $selected, $&crossings crossings"
+    echo "pm_cmout_i$k$at_code$selected = $&margin"
+    echo "ugf_cmout_mhz_i$k$at_code$selected = $&ugf_mhz"
+    echo "crossings_cmout_i$k$at_code$selected = $&crossings"
+    echo "peak_cmout_db_i$k$at_code$selected = $&peak_db"
     if $selected = $trim_used
       if margin < $pm_cm_deg
         set pm_cm_deg = "$&margin"
@@ -85,8 +109,9 @@ foreach selected $trim_used 0 15
     let tv = {$vrun}.tv_run
     let half = i(v.xdut.xi{$k}.vcm_probe)
     .include margin.inc
-    echo "pm_cmfb_i$k = $&margin at code $selected"
-    echo "ugf_cmfb_mhz_i$k = $&ugf_mhz at code $selected, $&crossings crossings"
+    echo "pm_cmfb_i$k$at_code$selected = $&margin"
+    echo "ugf_cmfb_mhz_i$k$at_code$selected = $&ugf_mhz"
+    echo "crossings_cmfb_i$k$at_code$selected = $&crossings"
     if $selected = $trim_used
       if margin < $pm_cm_deg
         set pm_cm_deg = "$&margin"
@@ -111,15 +136,18 @@ foreach selected $trim_used 0 15
   let tv = {$vrun}.tv_run
   let half = i(v.xdut.vlead_probe)
   .include margin.inc
-  echo "pm_vlead = $&margin at code $selected"
-  echo "ugf_vlead_mhz = $&ugf_mhz at code $selected, $&crossings crossings"
-  if margin < $pm_vlead_deg
-    set pm_vlead_deg = "$&margin"
+  echo "lead_pm_deg_code$selected = $&margin"
+  echo "lead_ugf_mhz_code$selected = $&ugf_mhz"
+  echo "lead_crossings_code$selected = $&crossings"
+  if margin < $lead_pm_deg
+    set lead_pm_deg = "$&margin"
+    set lead_ugf_mhz = "$&ugf_mhz"
   end
   destroy all
 end
 echo "pm_dm_deg = $pm_dm_deg"
 echo "pm_cm_deg = $pm_cm_deg"
-echo "pm_vlead_deg = $pm_vlead_deg"
+echo "lead_pm_deg = $lead_pm_deg"
+echo "lead_ugf_mhz = $lead_ugf_mhz"
 .endc
 .end

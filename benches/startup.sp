@@ -8,7 +8,7 @@
 * then dropped the forcing: the outputs started at vcm, not at the rail.
 .include ../spice/integrator.sp
 .include ../spice/cascodeladder.sp
-.param vddd=1.8 ibias_on=1 shorted=1 hold_on=0 hold_level=0 release=0
+.param vddd=1.8 ibias_on=1 shorted=1 hold_on=0 hold_level=0 release=2u
 .include defaults.inc
 .include fixture.inc
 
@@ -49,13 +49,13 @@ shold_o6n xdut.o6n hold_rail hold_gate 0 hold_switch
 set cm_err_mv = 0
 alterparam ramp = 1
 foreach case 1 2 3 4 5
+  * the hold gate's time points stay increasing in every case (release at 2 us)
+  alterparam release = 2u
   if $case = 1
     alterparam hold_on = 0
-    alterparam release = 0
     let stop = 4u
   else
     alterparam hold_on = 1
-    alterparam release = 2u
     let stop = 6u
   end
   if $case = 3

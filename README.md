@@ -32,13 +32,16 @@ Every figure below is on the schematic (leaf cells netlisted from xschem, estima
 | power | at most 25 mW | 18.2 | tt | met |
 | func_tt | -0.5 to 0.5 dB | 0.18 | tt | met |
 | func | -0.5 to 0.5 dB | 0.21 | worst corner | met |
-| stab_dm | at least 60 deg | 112.1 | worst OTA, worst corner | met |
-| stab_cm | at least 45 deg | 74.0 | worst OTA, worst corner | met |
+| stab_dm | at least 60 deg | 75.2 | I6, ff_hot, worst of every unity crossing | met |
+| stab_cm | at least 45 deg | 54.2 | I6, ff_hot, cmo-cmi break (the output break never reaches unity gain) | met |
+| lead_pm (project row) | at least 60 deg | 30.3 | vlead loop, ss_cold, code 15 | missed |
 | startup | at most 50 mV | 14.3 | worst start, worst corner | met |
 | headroom | at least 0 mV | 15.1 | ss_cold | met |
 | edge_slow_room (project row) | 9.7 to 10.3 MHz | 9.94 (code 3) | slow, 1.62 V, 27 C | met |
 | ripple (stretch) | at most 1.5 dB | 1.53 | ff_hot | missed |
 | model_edge, im3, seq_* | | | | not built yet |
+
+stab_dm, stab_cm, lead_pm and startup come from the corrected margin method and the startup bench's defined start (design review R13, R14, R18): `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for startup, on the schematic; the whole sign-off run has not been repeated with them yet.
 
 The selected codes are 7 at tt, 4 at ss_cold, 2 at ss_hot, 15 at ff_cold and 13 at ff_hot; the ac bench prints every code's edge and last ripple peak at each corner.
 

@@ -35,6 +35,7 @@ Every figure below is on the schematic (leaf cells netlisted from xschem, estima
 | stab_dm | at least 60 deg | 75.2 | I6, ff_hot, worst of every unity crossing | met |
 | stab_cm | at least 45 deg | 54.2 | I6, ff_hot, cmo-cmi break (the output break never reaches unity gain) | met |
 | lead_pm (project row) | at least 60 deg | 30.3 | vlead loop, ss_cold, code 15 | missed |
+| lead_pm_slow_high_vdd (project row) | at least 60 deg | 21.0 | vlead loop, slow, -40 C, vdda 1.98 V, code 15 | missed |
 | startup | at most 50 mV | 14.3 | worst start, worst corner | met |
 | headroom | at least 0 mV | 15.1 | ss_cold | met |
 | edge_slow_room (project row) | 9.7 to 10.3 MHz | 9.94 (code 3) | slow, 1.62 V, 27 C | met |

@@ -37,7 +37,7 @@ After the fix, `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,
 ## vlead replica loop at 30 deg of margin (design review R14)
 
 The loop that holds vlead (replica switch, two-stage amplifier, 4 pF Miller capacitor in the bias cell) had no stability bench. The stab bench now breaks it at the replica's gate (the bias cell's replica_gate pin, joined to vlead through the probe in spice/cascodeladder.sp) at the selected code and at codes 0 and 15, and the project row lead_pm asks at least 60 deg.
-The same five-corner run reads lead_pm_deg 43.9 deg at tt (3.46 MHz), 30.3 at ss_cold (5.00 MHz), 49.7 at ss_hot, 37.1 at ff_cold and 56.0 at ff_hot, each at code 15, which loads vlead with every bit driver: the row is missed at every corner. Its crossing lies at 2.4 to 5.3 MHz, inside the passband. The compensation (dominant pole on vlead, the static rail) belongs to the bias cell, xschem/bias.sch, and is not made here.
+The same five-corner run reads lead_pm_deg 43.9 deg at tt (3.46 MHz), 30.3 at ss_cold (5.00 MHz), 49.7 at ss_hot, 37.1 at ff_cold and 56.0 at ff_hot, each at code 15, which loads vlead with every bit driver: the row is missed at every corner. Inside the specified range it is worse still at the slow, cold end with the higher supply: `signoff sim signoff/cascodeladder.toml stab --corner ss_cold --at vdd=1.98` reads 21.0 deg at 6.22 MHz (code 15), so that point has a project row of its own (lead_pm_slow_high_vdd); fast at 85 C with 1.62 V reads 58.0 deg. Its crossing lies at 2.4 to 5.3 MHz, inside the passband. The compensation (dominant pole on vlead, the static rail) belongs to the bias cell, xschem/bias.sch, and is not made here.
 
 ## Startup bench's operating point only through the transient fallback (design review R18)
 

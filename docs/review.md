@@ -25,7 +25,7 @@ S1 comes from a second review of the plan. Nothing was simulated in either revie
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
 | R13 | The stab bench's current ratio had the wrong sign (margins 20-40 deg high), it read only the first unity fall, and the cmo-cmi break leaves the ladder's CM path closed | Ti = -half/(1 + half); least margin over every unity crossing; a second CM break at the OTA outputs, both probes in phase | tests/margin.test (known-answer loops with finite source and load impedance, both probe orientations, against the ideal break); stab bench at five corners | Test passes (10 of 10); stab_dm 75.2 deg, stab_cm 54.2 deg worst (I6, ff_hot), met. The OTA's CM sense sits on the driver's side of the output break, so that break opens the ladder's path only (its loop gain peaks at -19 to -24 dB) |
-| R14 | The vlead replica loop has no stability bench (30-46 deg in band) | Dominant pole on vlead, in the bias cell | stab bench: lead_pm_deg and lead_ugf_mhz, broken at the bias cell's replica_gate pin; project row lead_pm, at least 60 deg | Bench built; lead_pm 30.3 deg at ss_cold (5.0 MHz), 43.9 at tt, missed at every corner; the compensation is not made yet |
+| R14 | The vlead replica loop has no stability bench (30-46 deg in band) | Dominant pole on vlead, in the bias cell | stab bench: lead_pm_deg and lead_ugf_mhz, broken at the bias cell's replica_gate pin; project row lead_pm, at least 60 deg | Bench built; lead_pm 30.3 deg at ss_cold (5.0 MHz), 43.9 at tt, missed at every corner, and 21.0 deg at ss_cold with vdda 1.98 V (project row lead_pm_slow_high_vdd); the compensation is not made yet |
 | R18 | The startup bench's operating point came through ngspice's transient fallback | Every case from 0 V on every node with the supplies ramped (uic); outputs held at a rail by switches until release | startup bench at five corners | No fallback note; cm_err_mv 14.3 mV worst (ss_cold), met |
 
 The statuses of R13, R14 and R18, and the margins now given for R3 and R12, come from `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for startup, on the schematic, not yet from a whole sign-off run. R15-R17 and R19 are not handled in this part of the work.

@@ -42,7 +42,7 @@ Every figure below is on the schematic (leaf cells netlisted from xschem, estima
 | ripple (stretch) | at most 1.5 dB | 1.53 | ff_hot | missed |
 | model_edge, im3, seq_* | | | | not built yet |
 
-stab_dm, stab_cm, lead_pm and startup come from the corrected margin method and the startup bench's defined start (design review R13, R14, R18): `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for startup, on the schematic; the whole sign-off run has not been repeated with them yet.
+stab_dm, stab_cm, lead_pm and startup come from the corrected margin method and the startup bench's defined start (design review R13, R14, R18): `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for startup, and lead_pm_slow_high_vdd from `signoff sim signoff/cascodeladder.toml stab --corner ss_cold --at vdd=1.98`, on the schematic; the whole sign-off run has not been repeated with them yet.
 
 The selected codes are 7 at tt, 4 at ss_cold, 2 at ss_hot, 15 at ff_cold and 13 at ff_hot; the ac bench prints every code's edge and last ripple peak at each corner.
 

@@ -32,7 +32,7 @@ The next five-corner run met every edge (worst 9.72 MHz at ss_cold) and put the 
 
 The stab bench of d3649d4 read stab_dm 112.1 deg and stab_cm 74.0 deg worst. Its double-injection formula (benches/margin.inc) took the current ratio as Ti = half/(1 + half), where half is the current that the driver sends through the probe into the network per unit injected; with that sign the true ratio is -half/(1 + half). It also read only the first fall through unity gain, and the common-mode loop was broken only at cmo-cmi, which leaves the ladder's common-mode path (outputs, feedback network, input common mode, the input pair's tail) closed inside.
 Fixed: Ti = -half/(1 + half); the least margin over every unity crossing, rising or falling, with the phase at each crossing from the interpolated real and imaginary parts; a second common-mode break at the OTA outputs, both probes in phase. tests/margin.test checks the method on two-pole, band-pass, lag-lead and resonant loops with finite source and load impedance, in both probe orientations, against the ideal break of the loop's controlled source (`tclsh tests/margin.test`, 10 of 10 pass).
-After the fix, `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` reads stab_dm 75.2 deg and stab_cm 54.2 deg worst, both at ff_hot on I6 (code 13), both met. The output break opens only the ladder's path: the OTA's own common-mode sense resistors sit inside the OTA on its output node, on the driver's side of the break, so the CMFB stays closed there. That return ratio peaks at -19.2 to -24.4 dB over the five corners and never reaches one; the cmo-cmi break (CMFB open, ladder path closed) is the one that sets stab_cm.
+After the fix, `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` reads stab_dm 75.2 deg and stab_cm 54.2 deg worst, both at ff_hot on I6 (code 13), both met. The output break opens only the ladder's path: the OTA's own common-mode sense resistors sit inside the OTA on its output node, on the driver's side of the break, so the CMFB stays closed there. That return ratio peaks at -19.2 to -24.4 dB over the six integrators at the five corners' selected codes and never reaches one; the cmo-cmi break (CMFB open, ladder path closed) is the one that sets stab_cm.
 
 ## vlead replica loop at 30 deg of margin (design review R14)
 

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean
+.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean layout layout-plot
 
 all: schematics netlist rtl
 
@@ -30,6 +30,22 @@ rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the OTA drawn in Magic, in batch; Magic exits 0 after a script error, so the log and the
+# GDS (written last) decide
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then grep -i -A3 '^Error' build/layout/magic.log; echo "layout: magic failed, see build/layout/magic.log"; rm -f $@; exit 1; fi
+	@grep '^ota:' build/layout/magic.log
+
+# the committed picture of the layout, drawn by KLayout from the GDS
+layout-plot: build/layout/ota.gds
+	$(PYTHON_EXE) layout/plot.py $< docs/ota_layout.png
 
 # ladder synthesis, checked against the specification's function
 ladder:

@@ -2,11 +2,21 @@
 # Devices stand in bands. Above each band run its drain and source tracks (metal2), below it
 # its gate tracks, reached by straight metal1 stubs; a net in more than one band runs on a
 # metal3 trunk. The capacitors and the sense resistors fill the bottom band, wired by hand.
-# Run from the project's root:
+# Matching: the input pair is one row of fingers, mirror-symmetric about its centre (one
+# centroid), with a dummy at each end; the folding sinks, the cascodes, the second stage and
+# its loads are interdigitated about their centres (ABBA), the tail split between the two
+# ends of its row; the first stage's loads and the error amplifier's tails stand one finger a
+# device around the reference diode MBD, each pair with its centroid on MBD; the pd switches
+# are interdigitated too. The Miller capacitors stand mirrored at the two ends of the bottom
+# band, the nulling resistors side by side; the sense resistors are interleaved segments
+# (P N N P) between two dummy segments.
+# Every island has its own guard ring (n tap in the pfets' well, p tap for the rest), tied
+# inside to its well's or the substrate's net. Dummy fingers are shorted to the well.
+# Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 # Writes build/layout/ota.gds and the .mag cells beside it.
 
-# sizes as in design/ota_schematic.tcl: name model w (total) l nf d g s b
+# sizes as in design/ota_schematic.tcl (LVS holds the two equal): name model w (total) l nf d g s b
 set mos {
     MBD    pfet_01v8_lvt 4    0.5  1  ib    ib    sbd   vdda
     MBA    pfet_01v8_lvt 2    0.5  1  vbnc  ib    sba   vdda
@@ -87,11 +97,11 @@ set bands {
     }
     {
         {vdda {MTAIL ML2P ML2N MLP MLN MEA MEB MBD MBA MBP MPB MPC}
-            "J|I|b|AAAAAAAAAA|BBBBB|CCCCC|CCCCC|BBBBB|DDDDD|FFFF|H|GGGG|EEEEE|BBBBB|CCCCC|CCCCC|BBBBB|AAAAAAAAAA|b|K|L"}
+            "J|I|b|AAAAAAAAAA|BBBBB|CCCCC|CCCCC|BBBBB|F|G|G|F|D|E|D|E|E|H|D|D|E|E|D|F|G|G|F|BBBBB|CCCCC|CCCCC|BBBBB|AAAAAAAAAA|b|K|L"}
     }
     {
         {vdda {MWL2P MWL2N MWTAIL MWEA MWEB MWLP MWLN MWBD MWBA}
-            "I|H|FFFFFGGGGG|aAABBCCBBCCAACCDDEECCBBAACCAABBAABBAABBAABBCCBBAACCDDEECCBBCCAACCAABBa"}
+            "I|H|FGGFFGGFFG|aAABBCCBBCCAACCDDEECCBBAACCAABBAABBAABBAABBCCBBAACCDDEECCBBCCAACCAABBa"}
     }
 }
 
@@ -100,7 +110,6 @@ set pitch(track) 0.6
 set pitch(trunk) 0.8
 set width(track) 0.4
 set width(trunk) 0.4
-set width(stub) 0.23
 set margin(mos) 0.5      ;# device to the centre of its guard ring
 set margin(res) 1.0
 set gap(island) 3.2      ;# between the devices of two islands
@@ -227,7 +236,7 @@ foreach {name side top bottom} $cap { set capacitor($name) [list $side $top $bot
 foreach name {CCP CSP array CSN CCN} {
     if {$name eq "array"} {
         set x [expr {$x + $margin(res)}]
-        lassign [place res_high_po_1p41 [list l [expr {174.0 / $sense_segments}] nx [expr {2 * $sense_segments + 2}] guard 0] $x [expr {$y_caps + $margin(res)}]] inst bbox
+        lassign [place res_high_po_1p41 [list l [expr {[lindex $device(RSP) 3] / double($sense_segments)}] nx [expr {2 * $sense_segments + 2}] guard 0] $x [expr {$y_caps + $margin(res)}]] inst bbox
     } else {
         set side [lindex $capacitor($name) 0]
         lassign [place cap_mim_m3_1 [list w $side l $side] $x $y_caps] inst bbox

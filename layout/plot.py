@@ -1,14 +1,19 @@
-"""Draws docs/ota_layout.png from build/layout/ota.gds (written by layout/ota.tcl).
+"""Draws docs/ota_layout.png from build/layout/ota.gds (written by layout/ota.tcl): `make layout-plot`.
 
 Rendered by KLayout's own layout view (the klayout module of $PYTHON_EXE) with the kit's
-layer colours (sky130A.lyp under $PDK_ROOT), every hierarchy level shown, no grid.
+layer colours (sky130A.lyp under $PDK_ROOT), every hierarchy level shown, no grid. The PNG
+carries a text chunk that says so.
 Usage: $PYTHON_EXE layout/plot.py build/layout/ota.gds docs/ota_layout.png
 """
 import os
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
+
+SIZE = 900  # pixels across and up
 
 gds, png = sys.argv[1], sys.argv[2]
 view = lay.LayoutView()
@@ -19,5 +24,11 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-# 1000 pixels across, oversampled twice; the kit's hatched fills keep the file small
-view.save_image_with_options(png, 1000, 1000, 2, 0, 0.0, db.DBox(), False)
+view.save_image_with_options(png, SIZE, SIZE, 2, 0, 0.0, db.DBox(), False)
+
+# a tEXt chunk after the header: what made the picture
+note = b"Description\0OTA layout: build/layout/ota.gds from layout/ota.tcl, drawn by layout/plot.py (make layout-plot) with KLayout"
+data = open(png, "rb").read()
+head = 8 + 8 + 13 + 4  # signature, then the IHDR chunk
+chunk = struct.pack(">I", len(note)) + b"tEXt" + note + struct.pack(">I", zlib.crc32(b"tEXt" + note))
+open(png, "wb").write(data[:head] + chunk + data[head:])

@@ -119,6 +119,9 @@ set clear(mim) 1.8       ;# an unrelated metal3 stays 1.34 um from a MIM plate (
 # the tables, by name
 foreach {name model w l nf d g s b} $mos { set device($name) [list mos $model $w $l $nf $d $g $s $b] }
 foreach {name l p m} $res { set device($name) [list res res_high_po_1p41 1.41 $l 1 $p $m vssa vssa] }
+# single-finger devices drawn as two fingers of half the width, so that they can stand on
+# their partner's centroid; LVS merges the parallel fingers back into the table's device
+foreach name {MBA MDC MDX} { lset device($name) 4 2 }
 
 # output beside the other built files, from a clean folder
 file mkdir build/layout
@@ -198,6 +201,7 @@ proc expand {band} {
     set calls {}
     foreach island $band {
         lassign $island well names pattern
+        lappend island [incr ::nislands]   ;# two islands of one net and device stay apart
         foreach piece [split [string map {" " ""} $pattern] |] {
             set fingers {}
             foreach letter [split $piece ""] {
@@ -208,7 +212,11 @@ proc expand {band} {
             set up {}
             set down {}
             foreach finger $fingers {
-                if {[string match -* $finger]} { lappend down $well; continue }
+                if {[string match -* $finger]} {
+                    lappend down $well
+                    if {$kind eq "res"} { lappend up $well }
+                    continue
+                }
                 lassign [lrange $::device($finger) 0 8] k m fw fl fnf d g s b
                 if {$m ne $model || $fw / $fnf != $w / $nf || $fl != $l} { error "$finger differs from its neighbours" }
                 if {$b ne $well} { error "$finger: body $b in a $well island" }
@@ -268,7 +276,6 @@ foreach band $bands {
     # devices, left to right; an island's pieces share one ring
     set x 0.0
     set pieces {}
-    set islands {}
     set last {}
     foreach call $calls {
         lassign $call island kind model fw l n up down
@@ -527,7 +534,8 @@ foreach net {inp inn outp outn vcm ib cmo cmi pd_a pdb_a vdda vssa} {
 
 # every device drawn as often as the table says
 foreach {name model w l nf d g s b} $mos {
-    if {[dict get $drawn $name] != $nf} { error "$name: [dict get $drawn $name] fingers drawn, $nf in the table" }
+    set nf [lindex $device($name) 4]
+    if {[dict get $drawn $name] != $nf} { error "$name: [dict get $drawn $name] fingers drawn, $nf planned" }
 }
 foreach {name l p m} $res { if {$name ni {RSP RSN} && [dict get $drawn $name] != 1} { error "$name not drawn once" } }
 

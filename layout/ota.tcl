@@ -6,8 +6,12 @@
 # centroid), with a dummy at each end; the folding sinks, the cascodes, the second stage and
 # its loads are interdigitated about their centres (ABBA), the tail split between the two
 # ends of its row; the first stage's loads and the error amplifier's tails stand one finger a
-# device around the reference diode MBD, each pair with its centroid on MBD; the pd switches
-# are interdigitated too. The Miller capacitors stand mirrored at the two ends of the bottom
+# device around the reference diode MBD, each pair with its centroid on MBD, and MBA (MBD's
+# one-finger copy) is drawn as two half-width fingers, one each side of MBD; the error
+# amplifier's diode loads MDC and MDX are two half-width fingers each, in the order CDDC; the
+# bias mirror MBN and MBC (one finger each, too narrow to split) stand side by side on a
+# shared source; the error amplifier's pair MES and MEV sit in wells of their own, tied to
+# their sources, one each side of the input pair; the pd switches are interdigitated. The Miller capacitors stand mirrored at the two ends of the bottom
 # band, the nulling resistors side by side; the sense resistors are interleaved segments
 # (P N N P) between two dummy segments.
 # Every island has its own guard ring (n tap in the pfets' well, p tap for the rest), tied
@@ -86,7 +90,7 @@ set bands {
         {vssa {MBN MBC MSC MNC MNO MNI MNP MNN} "AB|C|D|E|F|G|H"}
         {vssa {MCNP MCNN} "a|A|B|B|A|A|B|B|A|a"}
         {vssa {M2P M2N} "a|A|B|B|A|A|B|B|A|A|B|B|A|A|B|B|A|A|B|B|A|a"}
-        {vssa {MSP MSN MDC MDX} "aAABBBBAAa|CD"}
+        {vssa {MSP MSN MDC MDX} "aAABBBBAAa|CDDC"}
         {vssa {RZP RZN RDEG} "AB|C"}
     }
     {
@@ -97,7 +101,7 @@ set bands {
     }
     {
         {vdda {MTAIL ML2P ML2N MLP MLN MEA MEB MBD MBA MBP MPB MPC}
-            "J|I|b|AAAAAAAAAA|BBBBB|CCCCC|CCCCC|BBBBB|F|G|G|F|D|E|D|E|E|H|D|D|E|E|D|F|G|G|F|BBBBB|CCCCC|CCCCC|BBBBB|AAAAAAAAAA|b|K|L"}
+            "J|b|AAAAAAAAAA|BBBBB|CCCCC|CCCCC|BBBBB|F|G|G|F|D|E|D|E|E|I|H|I|D|D|E|E|D|F|G|G|F|BBBBB|CCCCC|CCCCC|BBBBB|AAAAAAAAAA|b|K|L"}
     }
     {
         {vdda {MWL2P MWL2N MWTAIL MWEA MWEB MWLP MWLN MWBD MWBA}

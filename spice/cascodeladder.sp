@@ -7,10 +7,14 @@
 
 .subckt cascodeladder inp inn outp outn vcm ibias code0 code1 code2 code3 pd
 + short0 short1 short2 short3 short4 short5 vdda vssa vddd vssd
-+ params: probe=0 dm_v=0 dm_i=0 cm_v=0 cm_i=0
++ params: probe=0 dm_v=0 dm_i=0 cm_v=0 cm_i=0 out_cm_v=0 out_cm_i=0 lead_v=0 lead_i=0
 
 * bias, vcm
-xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead pd_a pdb_a vdda vssa bias
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead replica_gate pd_a pdb_a vdda vssa bias
+
+* vlead loop probe: a wire unless the stab bench sets lead_v or lead_i (+ on the driver's side)
+vlead_probe vlead replica_gate dc 0 ac {lead_v}
+ilead_probe vssa replica_gate dc 0 ac {lead_i}
 
 * level shifters: logic supply in, analog supply out
 xls_pd pd pd_a pdb_a vddd vdda vssd vssa lvlshift
@@ -34,16 +38,22 @@ xdrive_b3 b3b b3 vlead vssa bitdrive
 * six integrators
 xi1 g1p g1n o1p o1n vcm ib1 b0 b1 b2 b3 rst1 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==1)*dm_v} dm_i={(probe==1)*dm_i} cm_v={(probe==1)*cm_v} cm_i={(probe==1)*cm_i}
++ out_cm_v={(probe==1)*out_cm_v} out_cm_i={(probe==1)*out_cm_i}
 xi2 g2p g2n o2p o2n vcm ib2 b0 b1 b2 b3 rst2 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==2)*dm_v} dm_i={(probe==2)*dm_i} cm_v={(probe==2)*cm_v} cm_i={(probe==2)*cm_i}
++ out_cm_v={(probe==2)*out_cm_v} out_cm_i={(probe==2)*out_cm_i}
 xi3 g3p g3n o3p o3n vcm ib3 b0 b1 b2 b3 rst3 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==3)*dm_v} dm_i={(probe==3)*dm_i} cm_v={(probe==3)*cm_v} cm_i={(probe==3)*cm_i}
++ out_cm_v={(probe==3)*out_cm_v} out_cm_i={(probe==3)*out_cm_i}
 xi4 g4p g4n o4p o4n vcm ib4 b0 b1 b2 b3 rst4 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==4)*dm_v} dm_i={(probe==4)*dm_i} cm_v={(probe==4)*cm_v} cm_i={(probe==4)*cm_i}
++ out_cm_v={(probe==4)*out_cm_v} out_cm_i={(probe==4)*out_cm_i}
 xi5 g5p g5n o5p o5n vcm ib5 b0 b1 b2 b3 rst5 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==5)*dm_v} dm_i={(probe==5)*dm_i} cm_v={(probe==5)*cm_v} cm_i={(probe==5)*cm_i}
++ out_cm_v={(probe==5)*out_cm_v} out_cm_i={(probe==5)*out_cm_i}
 xi6 g6p g6n o6p o6n vcm ib6 b0 b1 b2 b3 rst6 pd_a pdb_a vlead vdda vssa integrator
 + dm_v={(probe==6)*dm_v} dm_i={(probe==6)*dm_i} cm_v={(probe==6)*cm_v} cm_i={(probe==6)*cm_i}
++ out_cm_v={(probe==6)*out_cm_v} out_cm_i={(probe==6)*out_cm_i}
 
 * filter input into I1, inverting, 8851.6 ohm
 xr1_in_p inp g1n vssa sky130_fd_pr__res_high_po w=1.41 l=37.23

@@ -14,6 +14,7 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=ib4}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=ib5}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vcm}
 C {iopin.sym} -200 320 0 0 {name=p200 lab=vlead}
+C {iopin.sym} -200 340 0 0 {name=p201 lab=replica_gate}
 C {iopin.sym} -200 360 0 0 {name=p9 lab=pd_a}
 C {iopin.sym} -200 400 0 0 {name=p10 lab=pdb_a}
 C {iopin.sym} -200 440 0 0 {name=p11 lab=vdda}
@@ -206,11 +207,11 @@ C {lab_pin.sym} 3820 -30 0 0 {name=p343 lab=vdda}
 C {lab_pin.sym} 3820 30 0 0 {name=p344 lab=out1}
 T {load} 3760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M27 L=0.15 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=vlead}
+C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=replica_gate}
 C {lab_pin.sym} 2820 200 0 0 {name=p346 lab=vssa}
 C {lab_pin.sym} 2820 170 0 0 {name=p347 lab=xa}
 C {lab_pin.sym} 2820 230 0 0 {name=p348 lab=yb}
-T {replica: one switch unit, triode at 25 mV} 2760 260 0 0 0.2 0.2 {}
+T {replica: one switch unit, triode at 25 mV; its gate is a pin of its own, joined to vlead one level up through the stab bench's probe} 2760 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3050 200 0 0 {name=R1R W=1.41 L=21.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3050 170 0 0 {name=p349 lab=xb}
 C {lab_pin.sym} 3050 230 0 0 {name=p350 lab=vcm}

@@ -5,8 +5,9 @@
 # the nets on its terminals inside its own leaf cell.
 
 namespace eval headroom {
-    # gate nets that make a device a switch or a clamp, not a biased device
-    variable control_nets {pd_a pdb_a b0 b1 b2 b3 rst vlead vdda vssa}
+    # gate nets that make a device a switch or a clamp, not a biased device (replica_gate:
+    # the bias cell's replica switch, joined to vlead one level up)
+    variable control_nets {pd_a pdb_a b0 b1 b2 b3 rst vlead replica_gate vdda vssa}
     # leaf cells left out whole
     variable skipped_cells {lvlshift bitdrive}
     # below this drain current a device is off, not biased

@@ -197,25 +197,25 @@ C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}
 C {lab_pin.sym} 3570 200 0 0 {name=p330 lab=vssa}
 C {lab_pin.sym} 3570 170 0 0 {name=p331 lab=vlead}
 C {lab_pin.sym} 3570 230 0 0 {name=p332 lab=tail_a}
-T {lvt pair: inputs sit at vcm; xa on the output side, the second stage inverts} 3510 260 0 0 0.2 0.2 {}
+T {lvt pair, L 1 W 30: inputs sit at vcm; the output is this side (xb), so a high xa (Ron too high) raises vlead; short L keeps the gate load on xa small, its pole above 20 MHz} 3510 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 200 0 0 {name=M24 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 200 0 0 {name=p333 lab=xa}
 C {lab_pin.sym} 3820 200 0 0 {name=p334 lab=vssa}
 C {lab_pin.sym} 3820 170 0 0 {name=p335 lab=ld}
 C {lab_pin.sym} 3820 230 0 0 {name=p336 lab=tail_b}
-T {lvt pair} 3760 260 0 0 0.2 0.2 {}
+T {lvt pair, drain on the load diode} 3760 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=4 W=32 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 0 0 0 {name=p337 lab=ld}
 C {lab_pin.sym} 3570 0 0 0 {name=p338 lab=vdda}
 C {lab_pin.sym} 3570 -30 0 0 {name=p339 lab=vdda}
 C {lab_pin.sym} 3570 30 0 0 {name=p340 lab=ld}
-T {load diode} 3510 60 0 0 0.2 0.2 {}
+T {load diode on the xa side, L 4 for ro} 3510 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=4 W=32 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 0 0 0 {name=p341 lab=ld}
 C {lab_pin.sym} 3820 0 0 0 {name=p342 lab=vdda}
 C {lab_pin.sym} 3820 -30 0 0 {name=p343 lab=vdda}
 C {lab_pin.sym} 3820 30 0 0 {name=p344 lab=vlead}
-T {load} 3760 60 0 0 0.2 0.2 {}
+T {mirror to vlead: one stage, vlead its only high-impedance node, so the dominant pole sits on the rail; L 4 for gain (loop gain 26-38 dB); vlead reaches vdda - 0.2 V at ss_cold} 3760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M27 L=0.15 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=replica_gate}
 C {lab_pin.sym} 2820 200 0 0 {name=p346 lab=vssa}
@@ -279,4 +279,4 @@ T {sink diode, one unit} 2510 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4050 100 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4050 70 0 0 {name=p509 lab=vlead}
 C {lab_pin.sym} 4050 130 0 0 {name=p510 lab=vssa}
-T {vlead reservoir 10 pF, bottom plate on vssa: the dominant pole of the loop, on the rail itself; with the switch gates' 2-3 pF the unity gain sits near 1 MHz, far below the pole at xa} 4080 100 0 0 0.2 0.2 {}
+T {vlead reservoir 2 pF, bottom plate on vssa: with the switch gates' 2-3 pF it sets the dominant pole on the rail; the 20 uA tail slews the rail up at wake: at ss_cold it stands 1.7 mV under its final 1.411 V when I6 is released, and the loop keeps 67 deg or more (unity gain 1.2-4.7 MHz)} 4080 100 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean layout layout-plot
 
-all: schematics netlist rtl
+all: schematics netlist rtl layout
 
 # the OTA's schematic is typed out from a device table; signoff's rebuilt check compares it
 schematics: build/gen/ota.sch
@@ -62,9 +62,13 @@ wake-phases: all
 	  --at tone_offset=0,90,180,270 -j $$(nproc) > build/wake_phases.log 2>&1 || { tail build/wake_phases.log; exit 1; }
 	tclsh benches/wake_phases.tcl build/wake_phases.log > docs/wake_phases.md
 
-# the whole sign-off; only SIGNOFF PASS is signed off
+# the whole sign-off of both configurations: the filter, and the drawn OTA alone; only
+# SIGNOFF PASS is signed off. Both run even when the first fails.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/ota.toml || status=1; \
+	exit $$status
 
 # own measurement scripts: short tests with known answers
 unit:

@@ -175,7 +175,7 @@ C {lab_pin.sym} 3280 200 0 0 {name=p321 lab=td}
 C {lab_pin.sym} 3320 200 0 0 {name=p322 lab=vssa}
 C {lab_pin.sym} 3320 170 0 0 {name=p323 lab=td}
 C {lab_pin.sym} 3320 230 0 0 {name=p324 lab=vssa}
-T {tail diode, wide for a low vdsat} 3260 260 0 0 0.2 0.2 {}
+T {tail diode, W 120 for a low vdsat; the tail halves and the second-stage sink copy it} 3260 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3550 400 0 0 {name=M22 L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3530 400 0 0 {name=p325 lab=td}
 C {lab_pin.sym} 3570 400 0 0 {name=p326 lab=vssa}
@@ -186,36 +186,36 @@ C {lab_pin.sym} 3780 400 0 0 {name=p601 lab=td}
 C {lab_pin.sym} 3820 400 0 0 {name=p602 lab=vssa}
 C {lab_pin.sym} 3820 370 0 0 {name=p603 lab=tail_b}
 C {lab_pin.sym} 3820 430 0 0 {name=p604 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3680 300 0 0 {name=p605 lab=tail_a}
 C {lab_pin.sym} 3680 360 0 0 {name=p606 lab=tail_b}
 C {lab_pin.sym} 3660 330 0 0 {name=p607 lab=vssa}
-T {degeneration 10 kOhm between the halves: gm of the pair falls about threefold at ss_cold (weak inversion), so the loop's unity gain stays low for the slew the wake needs, with no DC drop} 3600 500 0 0 0.2 0.2 {}
-T {tail split in two 10 uA halves, W 60 each for a low vdsat: 50 mV of headroom at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {degeneration, 10 kOhm between the tail halves: the pair's gm falls about threefold in weak inversion (ss_cold), so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop} 3600 500 0 0 0.2 0.2 {}
+T {tail split in two 10 uA halves, W 60 each against W 120 of the diode M21, for a low vdsat: 50 mV of headroom at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}
 C {lab_pin.sym} 3570 200 0 0 {name=p330 lab=vssa}
-C {lab_pin.sym} 3570 170 0 0 {name=p331 lab=vlead}
+C {lab_pin.sym} 3570 170 0 0 {name=p331 lab=ld}
 C {lab_pin.sym} 3570 230 0 0 {name=p332 lab=tail_a}
-T {lvt pair, L 1 W 30: inputs sit at vcm; the output is this side (xb), so a high xa (Ron too high) raises vlead; short L keeps the gate load on xa small, its pole above 20 MHz} 3510 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 200 0 0 {name=M24 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, W 40 L 2: inputs sit at vcm; xa on the output side, the second stage inverts; wide for a low vgs under the 50 mV headroom} 3510 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 200 0 0 {name=M24 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 200 0 0 {name=p333 lab=xa}
 C {lab_pin.sym} 3820 200 0 0 {name=p334 lab=vssa}
-C {lab_pin.sym} 3820 170 0 0 {name=p335 lab=ld}
+C {lab_pin.sym} 3820 170 0 0 {name=p335 lab=out1}
 C {lab_pin.sym} 3820 230 0 0 {name=p336 lab=tail_b}
-T {lvt pair, drain on the load diode} 3760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=4 W=32 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair} 3760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 0 0 0 {name=p337 lab=ld}
 C {lab_pin.sym} 3570 0 0 0 {name=p338 lab=vdda}
 C {lab_pin.sym} 3570 -30 0 0 {name=p339 lab=vdda}
 C {lab_pin.sym} 3570 30 0 0 {name=p340 lab=ld}
-T {load diode on the xa side, L 4 for ro} 3510 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=4 W=32 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load diode} 3510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 0 0 0 {name=p341 lab=ld}
 C {lab_pin.sym} 3820 0 0 0 {name=p342 lab=vdda}
 C {lab_pin.sym} 3820 -30 0 0 {name=p343 lab=vdda}
-C {lab_pin.sym} 3820 30 0 0 {name=p344 lab=vlead}
-T {mirror to vlead: one stage, vlead its only high-impedance node, so the dominant pole sits on the rail; L 4 for gain (loop gain 26-38 dB); vlead reaches vdda - 0.2 V at ss_cold} 3760 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 30 0 0 {name=p344 lab=out1}
+T {load} 3760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M27 L=0.15 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=replica_gate}
 C {lab_pin.sym} 2820 200 0 0 {name=p346 lab=vssa}
@@ -276,7 +276,30 @@ C {lab_pin.sym} 2570 570 0 0 {name=p406 lab=nd}
 C {lab_pin.sym} 2570 630 0 0 {name=p407 lab=vssa}
 T {sink diode, one unit} 2510 660 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4050 100 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4050 70 0 0 {name=p509 lab=vlead}
-C {lab_pin.sym} 4050 130 0 0 {name=p510 lab=vssa}
-T {vlead reservoir 2 pF, bottom plate on vssa: with the switch gates' 2-3 pF it sets the dominant pole on the rail; the 20 uA tail slews the rail up at wake: at ss_cold it stands 1.7 mV under its final 1.411 V when I6 is released, and the loop keeps 67 deg or more (unity gain 1.2-4.7 MHz)} 4080 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4050 0 0 0 {name=M35 L=2 W=16 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4030 0 0 0 {name=p501 lab=out1}
+C {lab_pin.sym} 4070 0 0 0 {name=p502 lab=vdda}
+C {lab_pin.sym} 4070 -30 0 0 {name=p503 lab=vdda}
+C {lab_pin.sym} 4070 30 0 0 {name=p504 lab=vlead}
+T {second stage, 20 uA on four load units, twice M25: out1 rests where ld does, so the pair has no systematic offset} 4010 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4050 200 0 0 {name=M36 L=1 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4030 200 0 0 {name=p505 lab=td}
+C {lab_pin.sym} 4070 200 0 0 {name=p506 lab=vssa}
+C {lab_pin.sym} 4070 170 0 0 {name=p507 lab=vlead}
+C {lab_pin.sym} 4070 230 0 0 {name=p508 lab=vssa}
+T {second-stage sink, 20 uA, W 120 as the diode} 4010 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 70 0 0 {name=p509 lab=cz}
+C {lab_pin.sym} 4300 130 0 0 {name=p510 lab=vlead}
+T {Miller 4 pF, bottom plate (second terminal) on vlead, the driven node: the switch gates put 2-3 pF on vlead} 4330 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4500 100 0 0 {name=RZ W=1.41 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4500 70 0 0 {name=p621 lab=out1}
+C {lab_pin.sym} 4500 130 0 0 {name=p622 lab=cz}
+C {lab_pin.sym} 4480 100 0 0 {name=p623 lab=vssa}
+T {nulling resistor, about 4 kOhm = (Cc + C_vlead)/(gm35 Cc): its zero falls on the pole at vlead} 4530 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4050 -250 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4030 -250 0 0 {name=p511 lab=pdb_a}
+C {lab_pin.sym} 4070 -250 0 0 {name=p512 lab=vdda}
+C {lab_pin.sym} 4070 -280 0 0 {name=p513 lab=vdda}
+C {lab_pin.sym} 4070 -220 0 0 {name=p514 lab=out1}
+T {pd clamp} 4010 -190 0 0 0.2 0.2 {}

@@ -23,7 +23,8 @@ xcapp outp inn b0 b1 b2 b3 rst vlead vssa intcap
 xcapn outn inp b0 b1 b2 b3 rst vlead vssa intcap
 
 * estimated wire loads until the OTA is drawn
-* MIM bottom plates (about 2% of 3.4 pF) and routing on each output, routing on each input
+* each bank's MIM bottom plates sit on its out pin, the OTA output (about 2% of 3.4 pF),
+* with the output routing; the inputs carry routing only
 cwire_outp outp vssa 70f
 cwire_outn outn vssa 70f
 cwire_inp inp vssa 20f

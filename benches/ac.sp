@@ -10,6 +10,10 @@
 
 .control
 set trim_out = "v(outp) - v(outn)"
+* the codes that dies from the slowest to the fastest corner select, from design/trim_fit.tcl
+set trim_step_from = 2
+set trim_step_to = 15
+set trim_lobes
 .include trim.inc
 echo "edge_code8_mhz = $trim_edge_code8"
 
@@ -33,5 +37,14 @@ if $trim_code >= 0
   print edge_mhz
 end
 print dc_gain_db atten20_db ripple_db peak_above_dc_db
+
+* last lobe at the selected code, after every other use of this sweep
+set lobe_out = $trim_out
+let lobe_hdb = hdb
+let lobe_g0 = dc_gain_db
+.include lobe.inc
+echo "last_lobe_db = $lobe_db_value"
+let last_lobe_mhz = $lobe_hz_value/1e6
+print last_lobe_mhz
 .endc
 .end

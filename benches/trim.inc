@@ -4,6 +4,8 @@
 set trim_code = -1
 set trim_err = 1e30
 set trim_edge_code8 = 0
+set trim_step = 0
+set trim_prev_mhz = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
@@ -16,8 +18,28 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac trim_peak max trim_hdb from=1meg to=20meg
   let trim_peak_db = trim_peak - trim_g0
   let trim_edge_mhz = trim_edge/1e6
+  let trim_prev = $trim_prev_mhz
   echo "trim_edge_mhz_code$code = $&trim_edge_mhz"
   echo "trim_peak_db_code$code = $&trim_peak_db"
+
+  * half-step to the code below, a die midway between the two edges missing 10 MHz by
+  * (f1 - f2)/(f1 + f2); a code with no edge makes it 100%
+  if $?trim_step_from
+    if $code > $trim_step_from
+      if $code <= $trim_step_to
+        let trim_half = 100
+        if trim_prev > 0
+          if trim_edge > 0
+            let trim_half = 100*abs(trim_prev - trim_edge_mhz)/(trim_prev + trim_edge_mhz)
+          end
+        end
+        if trim_half > $trim_step
+          set trim_step = "$&trim_half"
+        end
+      end
+    end
+  end
+  set trim_prev_mhz = "$&trim_edge_mhz"
   if $code = 8
     set trim_edge_code8 = "$&trim_edge_mhz"
   end
@@ -28,9 +50,24 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set trim_code = $code
     end
   end
+
+  * last lobe where the deck asks for it (one more sweep a code), after every other use of
+  * this sweep's plot
+  if $?trim_lobes
+    set lobe_out = $trim_out
+    let lobe_hdb = trim_hdb
+    let lobe_g0 = trim_g0
+    .include lobe.inc
+    echo "trim_lobe_db_code$code = $lobe_db_value"
+  end
   destroy all
 end
 echo "trim_code = $trim_code"
+
+* worst half-step over the codes from trim_step_from to trim_step_to, where the deck sets them
+if $?trim_step_from
+  echo "trim_step_pct = $trim_step"
+end
 
 * the bench goes on at the chosen code; with no edge at any code, at code 8, and says so
 set trim_used = $trim_code

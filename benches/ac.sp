@@ -33,8 +33,7 @@ let atten20_db = dc_gain_db - gain20
 let ripple_db = band_max - band_min
 let peak_above_dc_db = band_max - dc_gain_db
 if $trim_code >= 0
-  let edge_mhz = edge/1e6
-  print edge_mhz
+  echo "edge_mhz = $trim_edge_selected"
 end
 print dc_gain_db atten20_db ripple_db peak_above_dc_db
 

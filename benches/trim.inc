@@ -4,6 +4,7 @@
 set trim_code = -1
 set trim_err = 1e30
 set trim_edge_code8 = 0
+set trim_edge_selected = 0
 set trim_step = 0
 set trim_prev_mhz = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -17,10 +18,35 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let trim_peak = -100
   meas ac trim_peak max trim_hdb from=1meg to=20meg
   let trim_peak_db = trim_peak - trim_g0
+  echo "trim_peak_db_code$code = $&trim_peak_db"
+  set trim_g0_value = "$&trim_g0"
+  set trim_coarse = "$&trim_edge"
+
+  * last lobe where the deck asks for it (one more sweep a code)
+  if $?trim_lobes
+    set lobe_out = $trim_out
+    let lobe_hdb = trim_hdb
+    let lobe_g0 = trim_g0
+    .include lobe.inc
+    echo "trim_lobe_db_code$code = $lobe_db_value"
+  end
+
+  * The dec sweep's points lie 2.3% apart, and a straight line between them reads the
+  * edge up to 0.4% low: enough to move a half-step by a tenth of its 3% bound. A
+  * 21-point sweep over 4% around it reads it to 0.01%.
+  if $trim_coarse > 0
+    let trim_lo = 0.98*$trim_coarse
+    let trim_hi = 1.02*$trim_coarse
+    ac lin 21 $&trim_lo $&trim_hi
+    let trim_fine = db($trim_out)
+    let trim_edge = $trim_coarse
+    meas ac trim_edge when trim_fine=$trim_g0_value fall=last
+  else
+    let trim_edge = $trim_coarse
+  end
   let trim_edge_mhz = trim_edge/1e6
   let trim_prev = $trim_prev_mhz
   echo "trim_edge_mhz_code$code = $&trim_edge_mhz"
-  echo "trim_peak_db_code$code = $&trim_peak_db"
 
   * half-step to the code below, a die midway between the two edges missing 10 MHz by
   * (f1 - f2)/(f1 + f2); a code with no edge makes it 100%
@@ -48,18 +74,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if trim_miss < $trim_err
       set trim_err = "$&trim_miss"
       set trim_code = $code
+      set trim_edge_selected = "$&trim_edge_mhz"
     end
   end
 
-  * last lobe where the deck asks for it (one more sweep a code), after every other use of
-  * this sweep's plot
-  if $?trim_lobes
-    set lobe_out = $trim_out
-    let lobe_hdb = trim_hdb
-    let lobe_g0 = trim_g0
-    .include lobe.inc
-    echo "trim_lobe_db_code$code = $lobe_db_value"
-  end
   destroy all
 end
 echo "trim_code = $trim_code"

@@ -105,11 +105,10 @@ set scaled_known [known plain 1 15]
 set sunk_run [run_case sunk.sp]
 set sunk_known [known damped 2 12]
 
-# The edge is read by linear interpolation between points 2.3% apart: 0.25% low on this
-# function, 0.4% where the last lobe stands only 0.14 dB above DC. The lobe gets its own
-# fine sweep.
+# The edge is read again on a sweep of 0.2% steps around the first reading, the lobe on
+# its own fine sweep.
 test scaled-edges {every code's edge on an exact 1/C law} -body {
-    worst_gap $scaled_run $scaled_known edge 0.003 1
+    worst_gap $scaled_run $scaled_known edge 0.0003 1
 } -result within
 
 test scaled-lobes {the last lobe stands 1.0 dB above DC at every code} -body {
@@ -123,7 +122,7 @@ test scaled-code {the code nearest 10 MHz} -body {
 test scaled-step {worst half-step from code 1 to 15 is the lowest pair's} -body {
     set got [dict get $scaled_run trim_step_pct]
     set expected [dict get $scaled_known step]
-    list [expr {abs($got - $expected) < 0.05}] [format %.2f $expected]
+    list [expr {abs($got - $expected) < 0.01}] [format %.2f $expected]
 } -result {1 3.55}
 
 # At code 15 the last lobe has merged into the fall, and the lobe before it is read.
@@ -134,13 +133,13 @@ test sunk-lobes {lobes from 4.4 dB down to 0.5 dB below DC, then the lobe before
 } -result {within 4.43 -0.51 0.90}
 
 test sunk-edges {the edge drops to the dip before a sunk lobe} -body {
-    worst_gap $sunk_run $sunk_known edge 0.005 1
+    worst_gap $sunk_run $sunk_known edge 0.0003 1
 } -result within
 
 test sunk-step {the drop between codes 11 and 12 is the worst half-step from 2 to 12} -body {
     set got [dict get $sunk_run trim_step_pct]
     set expected [dict get $sunk_known step]
-    list [expr {abs($got - $expected) < 0.3}] [expr {$expected > 9}]
+    list [expr {abs($got - $expected) < 0.01}] [expr {$expected > 9}]
 } -result {1 1}
 
 test flat-has-no-edge {no code returns to the DC gain: no code, a 100% step, no lobe} -body {

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean
+.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean
 
 all: schematics netlist rtl
 
@@ -45,6 +45,13 @@ wake-phases: all
 	signoff sim $(CONFIG) tran --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	  --at tone_offset=0,90,180,270 -j $$(nproc) > build/wake_phases.log 2>&1 || { tail build/wake_phases.log; exit 1; }
 	tclsh benches/wake_phases.tcl build/wake_phases.log > docs/wake_phases.md
+
+# trim law: the ac bench's trim tables at five corners, fitted; the report is committed
+TRIM_RUNS := build/signoff/cascodeladder.sim.ac/spec/ac
+trimfit: all
+	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 > build/trimfit.log 2>&1 || { tail build/trimfit.log; exit 1; }
+	tclsh design/trim_fit.tcl -runs $(TRIM_RUNS) \
+	  -label " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with uncommitted changes')" > build/trim_fit.md && mv build/trim_fit.md docs/trim_fit.md
 
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: all

@@ -41,7 +41,7 @@ proc trimfit::read_tables {dir} {
         set edges {}
         foreach code $codes {
             if {![regexp -line "^trim_edge_mhz_code$code = (\\S+)\$" $text -> value]
-                || ![string is double -strict $value]} {
+                || ![string is double -strict $value] || $value != $value} {
                 fail "$corner: no edge for code $code in $path"
             }
             lappend edges $value
@@ -272,7 +272,7 @@ proc trimfit::main {argv} {
     puts "Written by design/trim_fit.tcl (make trimfit) from the ac bench's trim tables in"
     puts "[dict get $options -runs]/CORNER/run.log[dict get $options -label]."
     puts ""
-    puts [format "The bank now: C(k)/Cref = %.4f + %.5f k at nominal (Cref %.2f pF), the fixed part in %d plates." \
+    puts [format "The bank now: C(k)/Cref = %.4f + %.5f k at nominal (Cref %.2f pF), the fixed part in %d plate(s)." \
         $c0 $unit [expr {$cref*1e12}] $plates]
     puts "Each corner's sixteen edges are fitted as f = K/(C(k) + a), with C(k) the bank at that"
     puts "corner's cap setting. The offset a is what the OTAs' finite wt and the switches add."
@@ -302,7 +302,7 @@ proc trimfit::main {argv} {
         lassign [search $fits $caps $cref $count] best_c0 best_unit
         set best_bank [bank_for $best_c0 $best_unit $count $cref]
         set best_margins [margins [tables_for $fits $best_bank $caps $cref]]
-        report_margins [format "%.4f + %.5f k, %d plates, fitted" $best_c0 $best_unit $count] $best_margins
+        report_margins [format "%.4f + %.5f k, %d plate(s), fitted" $best_c0 $best_unit $count] $best_margins
         if {$count == $drawn} { set chosen [list $best_c0 $best_unit $best_margins] }
     }
     puts "```"
@@ -314,14 +314,14 @@ proc trimfit::main {argv} {
     set unit_fF [expr {$best_unit*$cref*1e15}]
     set fixed_fF [expr {$best_c0*$cref*1e15}]
     set side [mim_side [expr {$fixed_fF/$count}]]
-    puts [format "Best with the fixed part in %d plates: C(0) = %.4f Cref and a unit of %.5f Cref, least margin %.2f%%." \
+    puts [format "Best with the fixed part in %d plate(s): C(0) = %.4f Cref and a unit of %.5f Cref, least margin %.2f%%." \
         $count $best_c0 $best_unit $least_margin]
     puts ""
     puts "| part | C (fF) | MIM (um) | switch |"
     puts "|---|---|---|---|"
     puts [format "| unit | %.1f | %.3f x %.3f | two units %.3f um wide |" $unit_fF \
         [mim_side $unit_fF] [mim_side $unit_fF] [expr {$switch_um_per_fF*$unit_fF/2}]]
-    puts [format "| fixed (%.3f units) | %.1f | %d plates %.3f x %.3f | %.2f um in all |" \
+    puts [format "| fixed (%.3f units) | %.1f | %d plate(s) %.3f x %.3f | %.2f um in all |" \
         [expr {$fixed_fF/$unit_fF}] $fixed_fF $count $side $side [expr {$switch_um_per_fF*$fixed_fF}]]
     puts ""
     puts "The half-step row covers codes [dict get $best_margins low] to [dict get $best_margins high] (trim_step_from, trim_step_to in the ac bench)."

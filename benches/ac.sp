@@ -11,7 +11,7 @@
 .control
 set trim_out = "v(outp) - v(outn)"
 * the codes that dies from the slowest to the fastest corner select, from design/trim_fit.tcl
-set trim_step_from = 2
+set trim_step_from = 1
 set trim_step_to = 15
 set trim_lobes
 .include trim.inc
@@ -45,5 +45,10 @@ let lobe_g0 = dc_gain_db
 echo "last_lobe_db = $lobe_db_value"
 let last_lobe_mhz = $lobe_hz_value/1e6
 print last_lobe_mhz
+
+* differential DC offset at the output, signed
+op
+let offset_mv = 1000*(v(outp) - v(outn))
+print offset_mv
 .endc
 .end

@@ -49,7 +49,7 @@ wake-phases: all
 # trim law: the ac bench's trim tables at five corners, fitted; the report is committed
 TRIM_RUNS := build/signoff/cascodeladder.sim.ac/spec/ac
 trimfit: all
-	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 > build/trimfit.log 2>&1 || { tail build/trimfit.log; exit 1; }
+	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 > build/trimfit.log 2>&1 || { tail build/trimfit.log; exit 1; }
 	tclsh design/trim_fit.tcl -runs $(TRIM_RUNS) \
 	  -label " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with uncommitted changes')" > build/trim_fit.md && mv build/trim_fit.md docs/trim_fit.md
 

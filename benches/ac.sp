@@ -6,7 +6,7 @@
 .include fixture.inc
 
 .include released.inc
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.vlead)
 
 .control
 set trim_out = "v(outp) - v(outn)"
@@ -46,9 +46,10 @@ echo "last_lobe_db = $lobe_db_value"
 let last_lobe_mhz = $lobe_hz_value/1e6
 print last_lobe_mhz
 
-* differential DC offset at the output, signed
+* differential DC offset at the output, signed, and the switch gate rail
 op
 let offset_mv = 1000*(v(outp) - v(outn))
-print offset_mv
+let vlead_v = v(xdut.vlead)
+print offset_mv vlead_v
 .endc
 .end

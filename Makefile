@@ -47,11 +47,15 @@ wake-phases: all
 	tclsh benches/wake_phases.tcl build/wake_phases.log > docs/wake_phases.md
 
 # trim law: the ac bench's trim tables at five corners, fitted; the report is committed
+# signoff sim exits non-zero when any row misses at a corner it is not held at (edge_code8
+# away from typical), so its status is not used: the fit stops on a missing or garbled table
 TRIM_RUNS := build/signoff/cascodeladder.sim.ac/spec/ac
 trimfit: all
-	signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 > build/trimfit.log 2>&1 || { tail build/trimfit.log; exit 1; }
+	rm -rf $(TRIM_RUNS)
+	-signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 > build/trimfit.log 2>&1
 	tclsh design/trim_fit.tcl -runs $(TRIM_RUNS) \
-	  -label " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with uncommitted changes')" > build/trim_fit.md && mv build/trim_fit.md docs/trim_fit.md
+	  -label " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with uncommitted changes')" > build/trim_fit.md
+	mv build/trim_fit.md docs/trim_fit.md
 
 # the whole sign-off; only SIGNOFF PASS is signed off
 signoff: all

@@ -245,7 +245,7 @@ proc trimfit::mim_side {femto} {
 }
 
 proc trimfit::report_margins {title margins} {
-    puts [format "%-34s %6.2f %6.2f %6.2f   worst half-step %.2f%% (%s), codes %d-%d" $title \
+    puts [format "%-40s %6.2f %6.2f %6.2f   worst half-step %.2f%% (%s), codes %d-%d" $title \
         [dict get $margins typical] [dict get $margins fast] [dict get $margins step] \
         [dict get $margins worst_step] [dict get $margins where] [dict get $margins low] [dict get $margins high]]
 }
@@ -295,7 +295,7 @@ proc trimfit::main {argv} {
     puts "worst half-step over the codes those dies need, or the slowest die's miss at code 0)."
     puts ""
     puts "```"
-    puts [format "%-36s %7s %6s %6s" "" typical fast step]
+    puts [format "%-40s %6s %6s %6s" "" typ fast step]
     report_margins "bank now, measured" [margins $tables]
     report_margins "bank now, fitted" [margins [tables_for $fits $bank $caps $cref]]
     foreach count [lsort -unique -integer [list 1 2 4 $drawn]] {

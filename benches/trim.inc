@@ -27,7 +27,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set lobe_out = $trim_out
     let lobe_hdb = trim_hdb
     let lobe_g0 = trim_g0
-    .include lobe.inc
+* at the start of its line, where benches/deck.tcl inlines it for the command benches
+.include lobe.inc
     echo "trim_lobe_db_code$code = $lobe_db_value"
   end
 

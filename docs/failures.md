@@ -27,3 +27,26 @@ A diode-connected replica that sets vlead from a bias current (switch conductanc
 The conductance that the corners need moves only about 13% either way, in the same direction as the poly resistors' conductance.
 vlead therefore comes from a loop in the bias block that holds one switch unit, its channel centred on vcm, at the conductance of a res_high_po resistor carrying the same current.
 The next five-corner run met every edge (worst 9.72 MHz at ss_cold) and put the last peak between 0.99 and 1.53 dB at the selected codes; ff_hot at 1.53 dB is the remaining miss of the ripple stretch row.
+
+## Trim law squeezed at the slow end
+
+The five-corner ac run of 6a11bae (`signoff sim signoff/cascodeladder.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`) read a worst half-step of 3.26% (ss_cold, codes 2 and 3) over the codes that dies between ss_hot and ff_cold need, so a die midway between those codes misses 10 MHz by more than 3%.
+The law C(k)/Cref = 0.63 + 0.05 k spent two codes below the slowest target (0.748 at ss_hot) and kept 3.0% of spare range at ff_cold.
+design/trim_fit.tcl fits every corner's sixteen edges as K/(C(k) + a) and found the cause of the spread in the passives: K moves 1.41 times from ss_hot to ff_cold, which is what the poly resistors' corners and temperature coefficient give, and C moves with the MIM corners.
+The OTAs' finite wt shows as the offset a, 0.021 to 0.025 Cref, worth about 0.5% of the range, and the fit's residuals (0.13% at most) leave no room for parasitics that move with the code.
+Drawing the fixed part in one, two or four plates moves the least margin by 0.04%, through the MIM's edge growth at the cap corners.
+We set the law to the fit's optimum, 0.709 + 0.042 k, with a 105 fF unit, two fixed plates and the switches scaled with their capacitance.
+The run of 6bfe0c3 (`make trimfit`, docs/trim_fit.md) reads margins of 0.33% (code 1000 at typical, 9.53 MHz), 0.22% (code 15 at ff_cold, 10.28 MHz) and 0.29% (worst half-step 2.71%), so every margin is now positive but none is larger than 0.33%.
+
+## Edge after trim under mismatch: the last lobe moves with each seed
+
+The mismatch run of 6bfe0c3 (`signoff sim signoff/cascodeladder.toml ac --corner ss_hot,ff_cold -j 2`, eight seeds) missed the edge_mismatch row twice.
+At ss_hot, seed 1 sank the last lobe to 0.58 dB below the DC gain, so the edge fell to the dip before it (8.26 MHz at code 0, and no lower code exists).
+At ff_cold, seed 4 raised the lobe to 1.53 dB and the edge to 10.37 MHz at code 15, the top code.
+The same seeds do the same at typical (seed 1: lobe 0.90 dB below the DC gain at every code), while vlead moves by only 8 mV between seeds and does not follow the lobe.
+The trim's margins of 0.2-0.3% cannot absorb a 1% move of the edge, so this row stays missed until the lobe's sensitivity to mismatch is found and reduced.
+
+## Output offset under mismatch
+
+The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +23.9 mV at cf2eb16 (`signoff sim signoff/cascodeladder.toml ac --corner tt`): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.
+The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down at its source, the OTAs' input offset and the ladder's DC gain from each OTA to the output.

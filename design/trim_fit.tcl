@@ -16,8 +16,9 @@ namespace eval trimfit {
     # cap_mim_m3_1: fF/um^2 and the growth of each side in um, at the kit's cap settings
     variable mim {nom {2.0 0.15} high {2.23 0.245} low {1.78 0.055}}
 
-    # switch width per capacitance: two 2.9/0.15 units per 125 fF unit keep every branch's
-    # Ron x C equal to the bias cell's replica (one unit)
+    # switch width per capacitance: two 2.9/0.15 units per 125 fF keep every branch's Ron x C
+    # at the bias cell's replica (one unit); a narrower unit reads a higher Ron x W near
+    # threshold (2.1% at 2.49 um, tt), which the drawn width adds
     variable switch_unit_um 2.9
     variable switch_um_per_fF [expr {2*2.9/125.0}]
 }

@@ -35,12 +35,12 @@ T {Cu 105 fF with the 0.15 um edge growth} 600 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C5 model=cap_mim_m3_1 W=7.096 L=7.096 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 30 0 0 {name=p22 lab=out}
 C {lab_pin.sym} 600 -30 0 0 {name=p23 lab=n0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M2 L=0.15 W=2.436 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M2 L=0.15 W=2.49 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=p24 lab=b0}
 C {lab_pin.sym} 620 70 0 0 {name=p25 lab=n0}
 C {lab_pin.sym} 620 130 0 0 {name=p26 lab=vg}
 C {lab_pin.sym} 620 100 0 0 {name=p27 lab=vssa}
-T {two 2.436/0.15 units a Cu, switch width in proportion to C: the bias cell's replica (2.9/0.15 against 125 fF of the same Ron x C) sets one Ron x C for every branch} 560 160 0 0 0.2 0.2 {}
+T {two 2.49/0.15 units a Cu: Ron x W of 2.49 um reads 2.1% above the replica (2.9/0.15) near threshold, so every branch keeps the Ron x C of 2.9 um on 125 fF}  560 160 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C6 model=cap_mim_m3_1 W=7.096 L=7.096 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=p28 lab=out}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 800 -30 0 0 {name=p29 lab=n1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C7 model=cap_mim_m3_1 W=7.096 L=7.096 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 30 0 0 {name=p30 lab=out}
 C {lab_pin.sym} 900 -30 0 0 {name=p31 lab=n1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M3 L=0.15 W=2.436 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M3 L=0.15 W=2.49 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 100 0 0 {name=p32 lab=b1}
 C {lab_pin.sym} 920 70 0 0 {name=p33 lab=n1}
 C {lab_pin.sym} 920 130 0 0 {name=p34 lab=vg}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1300 -30 0 0 {name=p41 lab=n2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C11 model=cap_mim_m3_1 W=7.096 L=7.096 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 30 0 0 {name=p42 lab=out}
 C {lab_pin.sym} 1400 -30 0 0 {name=p43 lab=n2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=M4 L=0.15 W=2.436 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=M4 L=0.15 W=2.49 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 100 0 0 {name=p44 lab=b2}
 C {lab_pin.sym} 1420 70 0 0 {name=p45 lab=n2}
 C {lab_pin.sym} 1420 130 0 0 {name=p46 lab=vg}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 2200 -30 0 0 {name=p61 lab=n3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=C19 model=cap_mim_m3_1 W=7.096 L=7.096 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 30 0 0 {name=p62 lab=out}
 C {lab_pin.sym} 2300 -30 0 0 {name=p63 lab=n3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 100 0 0 {name=M5 L=0.15 W=2.436 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 100 0 0 {name=M5 L=0.15 W=2.49 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 100 0 0 {name=p64 lab=b3}
 C {lab_pin.sym} 2320 70 0 0 {name=p65 lab=n3}
 C {lab_pin.sym} 2320 130 0 0 {name=p66 lab=vg}

@@ -44,7 +44,12 @@ The mismatch run of 6bfe0c3 (`signoff sim signoff/cascodeladder.toml ac --corner
 At ss_hot, seed 1 sank the last lobe to 0.58 dB below the DC gain, so the edge fell to the dip before it (8.26 MHz at code 0, and no lower code exists).
 At ff_cold, seed 4 raised the lobe to 1.53 dB and the edge to 10.37 MHz at code 15, the top code.
 The same seeds do the same at typical (seed 1: lobe 0.90 dB below the DC gain at every code), while vlead moves by only 8 mV between seeds and does not follow the lobe.
-The trim's margins of 0.2-0.3% cannot absorb a 1% move of the edge, so this row stays missed until the lobe's sensitivity to mismatch is found and reduced.
+The output common mode stays 67-79 dB below the differential output over the lobe's octave in every seed, so the common-mode path is not the coupling.
+The switches are the cause we found by analysis: they conduct near threshold, where a single 2.9/0.15 lvt unit reads 11.4 kOhm at tt and its on-resistance moves 1.7% per mV of gate drive (scratch operating points of one device).
+The bias cell's replica is one such unit, so its own threshold mismatch (5.5 mV um over the root of its area, 8.3 mV sigma) moves vlead, and with it the lead of all six integrators, by about 14% sigma.
+The integrators' own switches add less (the fixed switch's 28 units average to 1.6 mV).
+This was not confirmed by removing the replica's mismatch alone, which the sign-off's seeds cannot do.
+The trim's margins of 0.2-0.3% cannot absorb a 1% move of the edge, so this row stays missed until the replica averages its threshold over many units or the switches run at a larger gate drive.
 
 ## Output offset under mismatch
 

@@ -54,6 +54,10 @@ Sweep the tone's phase at I1's release over four phases at the five corners, whi
 
     make wake-phases
 
+Refit the trim law: the ac bench's trim tables at the five corners, fitted by design/trim_fit.tcl, which rewrites docs/trim_fit.md with the three margins and the bank's sizes for the best law:
+
+    make trimfit
+
 Run the tests, as CI does (the ladder check, the measurement scripts' own tests, and the whole sign-off):
 
     make test
@@ -74,7 +78,7 @@ ngspice 45 with its Icarus co-simulation (d_cosim, ivlng), xschem, Icarus Verilo
 |---|---|
 | xschem/ | leaf cells: ota, intcap, bias, lvlshift, bitdrive |
 | spice/ | hand-written levels above: integrator, cascodeladder, the sequencer's co-simulation wrapper |
-| design/ | ladder synthesis (design/ladder.tcl) and the OTA's device table (design/ota_schematic.tcl, which types out xschem/ota.sch) |
+| design/ | ladder synthesis (design/ladder.tcl), the trim law's fit (design/trim_fit.tcl) and the OTA's device table (design/ota_schematic.tcl, which types out xschem/ota.sch) |
 | benches/ | ngspice decks and the two command benches (tran, headroom), the trim search |
 | rtl/ | wake_seq.sv |
 | signoff/ | the configuration, the locked limits' copy, the pending list |

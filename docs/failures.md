@@ -35,23 +35,25 @@ The law C(k)/Cref = 0.63 + 0.05 k spent two codes below the slowest target (0.74
 design/trim_fit.tcl fits every corner's sixteen edges as K/(C(k) + a) and found the cause of the spread in the passives: K moves 1.41 times from ss_hot to ff_cold, which is what the poly resistors' corners and temperature coefficient give, and C moves with the MIM corners.
 The OTAs' finite wt shows as the offset a, 0.021 to 0.025 Cref, worth about 0.5% of the range, and the fit's residuals (0.13% at most) leave no room for parasitics that move with the code.
 Drawing the fixed part in one, two or four plates moves the least margin by 0.04%, through the MIM's edge growth at the cap corners.
-We set the law to the fit's optimum, 0.709 + 0.042 k, with a 105 fF unit, two fixed plates and the switches scaled with their capacitance.
-The run of 6bfe0c3 (`make trimfit`, docs/trim_fit.md) reads margins of 0.33% (code 1000 at typical, 9.53 MHz), 0.22% (code 15 at ff_cold, 10.28 MHz) and 0.29% (worst half-step 2.71%), so every margin is now positive but none is larger than 0.33%.
+We set the law to the fit's optimum and refitted it twice with `make trimfit`: 0.710 + 0.0421 k, a 105.2 fF unit, two fixed plates and the switches scaled with their capacitance (2.49 um units, whose Ron x W near threshold matches the 2.9 um replica's).
+The run of dbe92f0 (`make trimfit`, docs/trim_fit.md) reads margins of 0.30% (code 1000 at typical), 0.30% (code 15 at ff_cold) and 0.30% (worst half-step 2.70%), positive but thin.
 
 ## Edge after trim under mismatch: the last lobe moves with each seed
 
-The mismatch run of 6bfe0c3 (`signoff sim signoff/cascodeladder.toml ac --corner ss_hot,ff_cold -j 2`, eight seeds) missed the edge_mismatch row twice.
-At ss_hot, seed 1 sank the last lobe to 0.58 dB below the DC gain, so the edge fell to the dip before it (8.26 MHz at code 0, and no lower code exists).
-At ff_cold, seed 4 raised the lobe to 1.53 dB and the edge to 10.37 MHz at code 15, the top code.
-The same seeds do the same at typical (seed 1: lobe 0.90 dB below the DC gain at every code), while vlead moves by only 8 mV between seeds and does not follow the lobe.
-The output common mode stays 67-79 dB below the differential output over the lobe's octave in every seed, so the common-mode path is not the coupling.
-The switches are the cause we found by analysis: they conduct near threshold, where a single 2.9/0.15 lvt unit reads 11.4 kOhm at tt and its on-resistance moves 1.7% per mV of gate drive (scratch operating points of one device).
-The bias cell's replica is one such unit, so its own threshold mismatch (5.5 mV um over the root of its area, 8.3 mV sigma) moves vlead, and with it the lead of all six integrators, by about 14% sigma.
-The integrators' own switches add less (the fixed switch's 28 units average to 1.6 mV).
-This was not confirmed by removing the replica's mismatch alone, which the sign-off's seeds cannot do.
-The trim's margins of 0.2-0.3% cannot absorb a 1% move of the edge, so this row stays missed until the replica averages its threshold over many units or the switches run at a larger gate drive.
+The mismatch run of dbe92f0 (`signoff sim signoff/cascodeladder.toml ac --corner tt,ss_hot,ff_cold -j 2`, eight seeds) missed the edge_mismatch row twice.
+At ss_hot, seed 1 sank the last lobe to 0.58 dB below the DC gain, so the edge fell to the dip before it (8.25 MHz at code 0, and no lower code exists).
+At ff_cold, seed 4 raised the lobe to 1.56 dB and the edge to 10.36 MHz at code 15, the top code.
+The same seeds do the same at typical (seed 1: lobe 0.87 dB below the DC gain), and the output common mode stays 67-79 dB below the differential output over the lobe's octave, so the common-mode path is not the coupling.
+
+The switches conduct near threshold: one 2.9/0.15 lvt unit reads 11.4 kOhm at tt, and its on-resistance moves 1.7% per mV of gate drive (operating points of one device in a scratch deck).
+The bias cell's replica is a single such unit, so its threshold mismatch (8.3 mV sigma from the kit's 5.5 mV um) and the vlead amplifier's offset move vlead, and the lead of all six integrators with it.
+Seed 1 put vlead 7.7 mV low at ss_hot.
+Two diagnostic copies of that seed's deck at 6bfe0c3, with vlead forced by a source and not kept in the project, separated the causes: with vlead held at its nominal 1.335 V the lobe came back from -0.58 to +0.24 dB, and without mismatch but with vlead 7.7 mV low it fell from 1.06 to 0.23 dB.
+About half of the drop is therefore vlead, at about 0.11 dB per mV, and the other half comes from mismatch not yet located (by their area, the integrators' own switches account for about a tenth of a dB of it).
+The trim's margins of 0.3% cannot absorb a 1% move of the edge, so this row stays missed until the replica averages its threshold over many units and the switches run at a larger gate drive.
 
 ## Output offset under mismatch
 
-The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +23.9 mV at cf2eb16 (`signoff sim signoff/cascodeladder.toml ac --corner tt`): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.
+The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.
+The integrators' own outputs carry offsets of the same size (up to 9 mV at I3, I4 and I5 in the worst seeds), so no single stage multiplies it.
 The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down at its source, the OTAs' input offset and the ladder's DC gain from each OTA to the output.

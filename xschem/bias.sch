@@ -288,10 +288,10 @@ C {lab_pin.sym} 4070 200 0 0 {name=p506 lab=vssa}
 C {lab_pin.sym} 4070 170 0 0 {name=p507 lab=vlead}
 C {lab_pin.sym} 4070 230 0 0 {name=p508 lab=vssa}
 T {second-stage sink, 20 uA, W 120 as the diode} 4010 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2 model=cap_mim_m3_1 W=22.6 L=22.6 MF=2 spiceprefix=X}
 C {lab_pin.sym} 4300 70 0 0 {name=p509 lab=cz}
 C {lab_pin.sym} 4300 130 0 0 {name=p510 lab=vlead}
-T {Miller 4 pF, bottom plate (second terminal) on vlead, the driven node: the switch gates put 2-3 pF on vlead} 4330 100 0 0 0.2 0.2 {}
+T {Miller 2 pF in two 22.6 um plates (the kit draws 30 um at most), bottom plate (second terminal) on vlead, the driven node; the switch gates put 2-3 pF on vlead} 4330 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4500 100 0 0 {name=RZ W=1.41 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 70 0 0 {name=p621 lab=out1}
 C {lab_pin.sym} 4500 130 0 0 {name=p622 lab=cz}

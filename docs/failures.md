@@ -46,14 +46,18 @@ At ff_cold, seed 4 raised the lobe to 1.56 dB and the edge to 10.36 MHz at code 
 The same seeds do the same at typical (seed 1: lobe 0.87 dB below the DC gain), and the output common mode stays 67-79 dB below the differential output over the lobe's octave, so the common-mode path is not the coupling.
 
 The switches conduct near threshold: one 2.9/0.15 lvt unit reads 11.4 kOhm at tt, and its on-resistance moves 1.7% per mV of gate drive (operating points of one device in a scratch deck).
-The bias cell's replica is a single such unit, so its threshold mismatch (8.3 mV sigma from the kit's 5.5 mV um) and the vlead amplifier's offset move vlead, and the lead of all six integrators with it.
-Seed 1 put vlead 7.7 mV low at ss_hot.
-Two diagnostic copies of that seed's deck at 6bfe0c3, with vlead forced by a source and not kept in the project, separated the causes: with vlead held at its nominal 1.335 V the lobe came back from -0.58 to +0.24 dB, and without mismatch but with vlead 7.7 mV low it fell from 1.06 to 0.23 dB.
-About half of the drop is therefore vlead, at about 0.11 dB per mV, and the other half comes from mismatch not yet located (by their area, the integrators' own switches account for about a tenth of a dB of it).
-The trim's margins of 0.3% cannot absorb a 1% move of the edge, so this row stays missed until the replica averages its threshold over many units and the switches run at a larger gate drive.
+The bias cell's replica is a single such unit, so its threshold mismatch (8.3 mV sigma from the kit's 5.5 mV um) and the vlead amplifier's offset move the switches' gate drive, vlead - vcm, for all six integrators at once.
+Seed 1 put vlead 7.7 mV low and vcm 7.8 mV high at ss_hot, so the gate drive fell by 15 mV.
+Diagnostic copies of that seed's deck at 6bfe0c3 (vlead forced by a source, not kept in the project) located the cause.
+With vlead held at its nominal 1.335 V the lobe came back halfway, to +0.24 dB, because vcm still stood 7.8 mV high.
+With vlead held and the bias cell's mismatch switched off it came back to 1.08 dB, the nominal 1.07 dB, while switching off the OTAs' mismatch instead left it at 0.16 dB and the bank's at 0.32 dB.
+Without any mismatch, vlead 7.7 mV low alone took the lobe from 1.06 to 0.23 dB.
+The lobe therefore follows the gate drive at about 0.11 dB per mV, and at this seed the bias cell sets all of it.
+The trim's margins of 0.3% cannot absorb a 1% move of the edge, so this row stays missed until the replica loop holds the gate drive against mismatch (a replica of many units and an amplifier with a smaller offset) or the switches run at a larger gate drive.
 
 ## Output offset under mismatch
 
 The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.
 The integrators' own outputs carry offsets of the same size (up to 9 mV at I3, I4 and I5 in the worst seeds), so no single stage multiplies it.
-The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down at its source, the OTAs' input offset and the ladder's DC gain from each OTA to the output.
+The diagnostic copy of seed 1 with the OTAs' mismatch switched off read 0.01 mV against 13.3 mV, so the OTAs set the whole offset, and the ladder's resistors and the bias cell add nothing measurable.
+The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down in the OTAs (input pair and folding sinks sized for matching).

@@ -1,13 +1,6 @@
 #!/usr/bin/env tclsh
 # Trim law fit from the ac bench's five trim tables
-# Usage: tclsh design/trim_fit.tcl ?-runs DIR? ?-netlist FILE? ?-cref F? ?-label TEXT?
-#   DIR holds CORNER/run.log for the five corners (default: the last `signoff sim ... ac` run)
-#
-# Each corner's edges are fitted as f(k) = K / (C(k) + a), with C(k) the bank's nominal
-# capacitance over Cref. The offset a is what the OTAs' finite wt and the code-independent
-# parasitics add to the bank; its spread over the corners narrows the room. The fit then
-# predicts every corner's edges under another law, and the law that keeps the most margin
-# on the three constraints is printed with its unit sizes.
+# Usage: tclsh design/trim_fit.tcl ?-runs DIR? ?-netlist FILE? ?-limits FILE? ?-cref F? ?-plates N? ?-label TEXT?
 
 namespace eval trimfit {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -19,7 +12,6 @@ namespace eval trimfit {
     # switch width per capacitance: two 2.9/0.15 units per 125 fF keep every branch's Ron x C
     # at the bias cell's replica (one unit); a narrower unit reads a higher Ron x W near
     # threshold (2.1% at 2.49 um, tt), which the drawn width adds
-    variable switch_unit_um 2.9
     variable switch_um_per_fF [expr {2*2.9/125.0}]
 }
 
@@ -281,6 +273,7 @@ proc trimfit::main {argv} {
     puts "| corner | cap | K (MHz) | a | target C/Cref | worst residual (%) |"
     puts "|---|---|---|---|---|---|"
     set fits {}
+    set poor {}
     dict for {corner edges} $tables {
         set cap [dict get $caps $corner]
         set fit [fit_corner $edges {*}[law $bank $cap $cref]]
@@ -289,8 +282,13 @@ proc trimfit::main {argv} {
         lassign $fit gain offset residual
         puts [format "| %s | %s | %.3f | %.4f | %.4f | %.3f |" $corner $cap $gain $offset \
             [expr {$gain/10.0 - $offset}] $residual]
+        if {$residual > 0.5} { lappend poor $corner }
     }
     puts ""
+    if {[llength $poor]} {
+        puts "The fit misses by more than 0.5% at [join $poor {, }] (a sunk lobe moves the edge off the 1/C law there): the fitted laws below do not hold, only the measured margins do."
+        puts ""
+    }
     puts "Margins in percent: code 1000 at typical within 5%, code 15 at the fastest corner within"
     puts "3%, and every die between the slowest and the fastest corner with a code within 3% (the"
     puts "worst half-step over the codes those dies need, or the slowest die's miss at code 0)."

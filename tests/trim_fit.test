@@ -99,6 +99,11 @@ test cap-setting {the high cap setting grows area and sides: 0.707246 and 0.0571
     lmap value [trimfit::law $bank high 2.5e-12] { format %.5f $value }
 } -result {0.70725 0.05714}
 
+test sunk-lobe-flagged {a table off the 1/C law is named, and the well-fitted corners are not} -body {
+    set report [run_fit sunk]
+    list [regexp -line {^The fit misses by more than 0.5% at (.*) \(} $report -> corners] $corners
+} -result {1 ss_cold}
+
 test garbled-edge-fails {an edge that is not a number stops the fit} -body {
     list [catch {run_fit garbled} message] [string match "*ff_hot: no edge for code 9*" $message]
 } -result {1 1}

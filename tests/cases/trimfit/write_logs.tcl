@@ -29,3 +29,18 @@ close $handle
 set handle [open $path w]
 puts -nonewline $handle [regsub -line {^trim_edge_mhz_code9 = .*$} $text {trim_edge_mhz_code9 = nan}]
 close $handle
+
+# a sunk lobe at ss_cold: codes 12 to 15 fall 20% to the dip before the lobe
+write_case [file join $here sunk] {tt 10.3 0.02 ss_cold 8.4 0.01 ss_hot 7.8 0.02 ff_cold 14.2 0.03 ff_hot 13.5 0.03}
+set path [file join $here sunk ss_cold run.log]
+set handle [open $path]
+set lines [split [read $handle] \n]
+close $handle
+set handle [open $path w]
+foreach line $lines {
+    if {[regexp {^trim_edge_mhz_code(1[2-5]) = (\S+)$} $line -> code value]} {
+        set line [format "trim_edge_mhz_code%d = %.6g" $code [expr {0.8*$value}]]
+    }
+    puts $handle $line
+}
+close $handle

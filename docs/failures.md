@@ -37,6 +37,7 @@ The OTAs' finite wt shows as the offset a, 0.021 to 0.025 Cref, worth about 0.5%
 Drawing the fixed part in one, two or four plates moves the least margin by 0.04%, through the MIM's edge growth at the cap corners.
 We set the law to the fit's optimum and refitted it twice with `make trimfit`: 0.710 + 0.0421 k, a 105.2 fF unit, two fixed plates and the switches scaled with their capacitance (2.49 um units, whose Ron x W near threshold matches the 2.9 um replica's).
 The run of dbe92f0 (`make trimfit`, docs/trim_fit.md) reads margins of 0.30% (code 1000 at typical), 0.30% (code 15 at ff_cold) and 0.30% (worst half-step 2.70%), positive but thin.
+In that fit the OTAs' offset is 0.026 Cref at both ss_hot and ff_cold, so at the two ends the OTAs no longer add spread, and the room left is what 16 linear codes give for the passives' spread.
 
 ## Edge after trim under mismatch: the last lobe moves with each seed
 

@@ -17,7 +17,7 @@ The plan was reviewed before any circuit existed. Each finding below names the t
 | R11 | A model without each integrator's phase misses the edge | high | Per-integrator tau and phase from block runs | model bench | Not built yet (listed) |
 | R12 | The lead's own pole costs loop phase; the OTA needs margin before the lead | high | OTA sized for more than 72 deg before the lead | stab bench at the selected code, codes 0 and 15 printed beside it | stab_dm 112.1 deg worst, met |
 | R15 | The MIM bottom plates sat on the switch side of intcap, which reaches the summing node, while the wire-load estimate put them on the output | medium | Bottom plate (second terminal) on the OTA output in every bank branch | netlist read: every cap_mim_m3_1 in build/xschem/intcap.spice has out as its second terminal | intcap done; the bias cell's Miller capacitor still has its bottom plate on the first stage's output (out1) and not on vlead, and is drawn 45 um square, above the kit's 30 um MIM limit |
-| R16 | The trim law is squeezed three ways, and its slow-end half-step (3.26%) lets a die between two codes miss 3% | high | Law fitted by design/trim_fit.tcl from the five trim tables (C(0) = 0.710 Cref, unit 0.0421 Cref, fixed part in two plates); the fit finds the spread in the poly resistors and MIM corners, with the OTAs' finite wt worth about 0.5% of the range | tests/trim_fit.test (exact K/(C + a) tables), `make trimfit` (docs/trim_fit.md), project row trim_step at five corners | Margins positive but thin (docs/trim_fit.md); under mismatch the last lobe moves the edge by about 1%, more than the margins |
+| R16 | The trim law is squeezed three ways, and its slow-end half-step (3.26%) lets a die between two codes miss 3% | high | Law fitted by design/trim_fit.tcl from the five trim tables (C(0) = 0.710 Cref, unit 0.0421 Cref, fixed part in two plates); the fit finds the spread in the poly resistors and MIM corners, and the offset that the OTAs' finite wt adds is the same at ss_hot and ff_cold (0.026 Cref) | tests/trim_fit.test (exact K/(C + a) tables), `make trimfit` (docs/trim_fit.md), project row trim_step at five corners | Margins 0.30% each at dbe92f0; trim_step 2.70% worst, met at five corners; under mismatch the last lobe moves the edge by about 1%, more than the margins (docs/failures.md) |
 | S1 | A slow die at room temperature lies between the trim law's corner points | medium | Fit the law for the worst target over the whole range, not the five corners | Row edge_slow_room of signoff/cascodeladder.toml (slow, 1.62 V, 27 C) | 9.94 MHz at code 3, met; the law is not re-fitted for the whole range yet |
 
 S1 comes from a second review of the plan. Nothing was simulated in either review; the statuses above come from the sign-off run of this commit.

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean layout layout-plot
+.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean layout layout-plot extracted
 
 all: schematics netlist rtl
 
@@ -42,6 +42,21 @@ build/layout/ota.gds: layout/ota.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
 	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then grep -i -A3 '^Error' build/layout/magic.log; echo "layout: magic failed, see build/layout/magic.log"; rm -f $@; exit 1; fi
 	@grep '^ota:' build/layout/magic.log
+
+# Magic's extraction of the drawn OTA (signoff extract: the LVS match, flat, every finger an
+# instance), then its parallel fingers merged into one instance each with m = fingers and
+# every parasitic capacitor kept: the netlist signoff/ota.toml names as the OTA's extracted
+extracted: build/extracted/ota_merged.spice
+
+# (extracted from a copy of signoff/ota.toml without its extracted key, which names the
+# merged netlist this rule is the source of)
+build/extracted/ota.spice: build/layout/ota.gds build/xschem/ota.spice signoff/ota.toml
+	@mkdir -p build/extracted
+	grep -v '^extracted = ' signoff/ota.toml > build/extracted/ota_magic.toml
+	signoff extract build/extracted/ota_magic.toml ota
+
+build/extracted/ota_merged.spice: layout/merge_fingers.tcl build/extracted/ota.spice
+	tclsh layout/merge_fingers.tcl build/extracted/ota.spice $@
 
 # the committed picture of the layout, drawn by KLayout from the GDS
 layout-plot: build/layout/ota.gds

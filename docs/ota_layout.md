@@ -51,3 +51,26 @@ capacitance on each net and the part of it to vssa:
 The halves differ by up to 11 fF (zp against zn, beside 1.2 pF Miller capacitors) and 4 fF at
 the inputs (beside 3.4 pF of integrating capacitance at code 15): the metal3 trunks stand in
 columns picked one net after another, not mirrored about the centre.
+
+## The netlist the benches simulate
+
+Magic's extraction (`signoff extract`) gives every finger its own instance: 306 MOS fingers,
+21 resistor segments, 4 MIM capacitors and 492 wiring capacitors. `make extracted` runs
+layout/merge_fingers.tcl on it: fingers with the same model, w and l, the same gate and bulk
+and the same drain/source pair in either order become one instance with m = mult = fingers
+and the fingers' mean ad/as/pd/ps (each finger turned to the kept drain/source order, so each
+net keeps its junction area and perimeter). Every capacitor, resistor and MIM line is kept.
+The result, build/extracted/ota_merged.spice, has 52 MOS instances; signoff/ota.toml names it
+as the OTA's `extracted` netlist. tests/merge_fingers.test checks the merge on a netlist with
+known answers (a turned finger, the scale suffix Magic writes, pairs that must stay apart).
+
+mult is the kit's own mismatch area (delvto divides by sqrt(l*w*mult)): with m = mult = 30
+one draw has the spread of thirty fingers' own draws. Seen on one 30-finger pfet_01v8_lvt
+(w 10, l 0.35, 0.7 V gate, 0.9 V drain, 80 seeds, tt): drain current spread 14.8 uA as thirty
+instances, 15.4 uA merged with mult = 30, 85 uA with m = 30 alone.
+
+From `signoff run signoff/ota.toml --only drc,lvs,pex` with the merged netlist: drc no
+violation, lvs "52 devices and 12 ports match", pex 1740 fF of wiring; `--only faults`: the
+missing-via fault is still caught by lvs. `signoff sim signoff/ota.toml ota_loop --corner tt`
+gives pm 73.69 deg and ugf 233.5 MHz on the merged netlist and the same to the last printed
+digit on Magic's own (in 2.7 s against 5.1 s).

@@ -65,9 +65,10 @@ as the OTA's `extracted` netlist. tests/merge_fingers.test checks the merge on a
 known answers (a turned finger, the scale suffix Magic writes, pairs that must stay apart).
 
 mult is the kit's own mismatch area (delvto divides by sqrt(l*w*mult)): with m = mult = 30
-one draw has the spread of thirty fingers' own draws. Seen on one 30-finger pfet_01v8_lvt
-(w 10, l 0.35, 0.7 V gate, 0.9 V drain, 80 seeds, tt): drain current spread 14.8 uA as thirty
-instances, 15.4 uA merged with mult = 30, 85 uA with m = 30 alone.
+one draw has the spread of thirty fingers' own draws. tests/merge_fingers.test checks it on
+thirty fingers of the input pair's pfet_01v8_lvt (w 10, l 0.35; tt_mm, 0.7 V of gate drive,
+0.9 V across, seeds 0 to 79): drain current spread 14.9 uA as thirty instances, 15.4 uA merged
+with m = mult = 30 (ratio 1.03), 87 uA with m = 30 alone (5.84, about sqrt(30)).
 
 From `signoff run signoff/ota.toml --only drc,lvs,pex` with the merged netlist: drc no
 violation, lvs "52 devices and 12 ports match", pex 1740 fF of wiring; `--only faults`: the

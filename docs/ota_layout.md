@@ -73,5 +73,33 @@ with m = mult = 30 (ratio 1.03), 87 uA with m = 30 alone (5.84, about sqrt(30)).
 From `signoff run signoff/ota.toml --only drc,lvs,pex` with the merged netlist: drc no
 violation, lvs "52 devices and 12 ports match", pex 1740 fF of wiring; `--only faults`: the
 missing-via fault is still caught by lvs. `signoff sim signoff/ota.toml ota_loop --corner tt`
-gives pm 73.69 deg and ugf 233.5 MHz on the merged netlist and the same to the last printed
-digit on Magic's own (in 2.7 s against 5.1 s).
+gives pm 73.69 deg and ugf 233.5 MHz on the merged netlist, and the same to the last printed
+digit on Magic's own (the same command on a copy of signoff/ota.toml whose `extracted` names
+build/extracted/ota.spice; 2.7 s against 5.1 s).
+
+## The drawn OTA in the filter (not yet in signoff/cascodeladder.toml)
+
+`signoff sim COPY ac --corner tt -j 2`, where COPY is signoff/cascodeladder.toml with the
+OTA's [[cell]] (layout build/layout/ota.gds, extracted build/extracted/ota_merged.spice):
+
+| row | schematic | drawn OTA, merged | drawn OTA, Magic's own |
+|---|---|---|---|
+| edge (MHz, code picked by the trim) | 9.997 | 10.111 | 10.111 |
+| edge_code8 (MHz, 9.5 to 10.5) | 9.519 | 7.429, missed | 7.429, missed |
+| atten20 (dB, at least 45) | 54.57 | 36.60, missed | 36.60, missed |
+| ripple (dB, at most 1.5) | 1.230 | 1.185 | 1.185 |
+
+The merged and Magic's own netlists agree to ten digits; Magic's took 6 min 10 s, the merged
+64 s with the machine lightly loaded (the schematic about 40 s). Every operating point of the
+drawn OTA's run still needs true gmin stepping (17 of 17).
+
+The cause of the missed rows, found by putting the schematic's devices into the extracted
+netlist one group at a time (one ac at code 8 each): the CMFB diodes MDC and MDX, drawn as two
+3.6 um fingers each (CDDC) where the schematic has one 7.2 um finger. The narrower fingers
+move the diode against the 7 um sink fingers, and the output common mode rises by 15 mV
+(0.7287 against 0.7136 V). With only those two devices back at one 7.2 um finger the edge at
+code 8 returns to 9.50 MHz; the schematic with them as drawn gives 7.33 MHz. The filter itself
+is that sensitive to the OTAs' output common mode: the schematic with the OTAs' CM reference
+raised 5 mV gives 7.77 MHz at code 8, 15 mV gives 7.37 MHz. The parasitic capacitors are not
+the cause (the merged netlist without them gives 7.32 MHz), nor the OTA's differential gain
+(73.6 dB at 10 kHz and 29.0 dB at 10 MHz in I1, both netlists).

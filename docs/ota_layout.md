@@ -89,9 +89,27 @@ OTA's [[cell]] (layout build/layout/ota.gds, extracted build/extracted/ota_merge
 | atten20 (dB, at least 45) | 54.57 | 36.60, missed | 36.60, missed |
 | ripple (dB, at most 1.5) | 1.230 | 1.185 | 1.185 |
 
-The merged and Magic's own netlists agree to ten digits; Magic's took 6 min 10 s, the merged
-64 s with the machine lightly loaded (the schematic about 40 s). Every operating point of the
-drawn OTA's run still needs true gmin stepping (17 of 17).
+The merged and Magic's own netlists agree to ten digits. Every operating point of the drawn
+OTA's run still needs true gmin stepping (17 of 17; the schematic's complete in dynamic gmin
+stepping). Wall time of the command (its two runs, tt and tt at 27 C, side by side), on this
+shared machine at a load average of 11 to 12 on 8 cores, one after another:
+
+| netlist, deck | wall | cpu | gmin notes |
+|---|---|---|---|
+| schematic, benches/ac.sp | 24 s | 46 s | dynamic, completed |
+| Magic's own (earlier, load not noted) | 6 min 10 s | 12 min 6 s | true, 17 of 17 |
+| merged, benches/ac.sp | 60 s | 100 s | true, 17 of 17 |
+| merged, with `.option klu` | 48 s | 90 s | true, 17 of 17 |
+| merged, with a .nodeset of the schematic's operating point | 41 s | 78 s | true, 8 of 17 |
+| merged, both | 19 s | 35 s | none |
+
+The last three are scratch copies of benches/ac.sp; the circuit is unchanged. The .nodeset
+holds the 379 circuit nodes (under xdut) of the schematic filter's operating point at tt, code
+8; with KLU it must leave out the fixture's nodes that only sources drive (cm_drive), which
+KLU cannot give a nodeset ("KLU mode cannot create a new element"), and the run aborts. KLU and
+the .nodeset each alone give the rows above to every printed digit; both together give edge
+10.099 MHz (10.111 without): the operating points differ by 45 uV at most (within ngspice's
+tolerance), and the filter's sensitivity to its common mode (below) turns that into 0.1%.
 
 The cause of the missed rows, found by putting the schematic's devices into the extracted
 netlist one group at a time (one ac at code 8 each): the CMFB diodes MDC and MDX, drawn as two

@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases signoff test clean layout layout-plot extracted
+.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted
 
-all: schematics netlist rtl
+all: schematics netlist rtl layout extracted
 
 # the OTA's schematic is typed out from a device table; signoff's rebuilt check compares it
 schematics: build/gen/ota.sch
@@ -77,9 +77,24 @@ wake-phases: all
 	  --at tone_offset=0,90,180,270 -j $$(nproc) > build/wake_phases.log 2>&1 || { tail build/wake_phases.log; exit 1; }
 	tclsh benches/wake_phases.tcl build/wake_phases.log > docs/wake_phases.md
 
-# the whole sign-off; only SIGNOFF PASS is signed off
+# trim law: the ac bench's trim tables at five corners, fitted; the report is committed
+# signoff sim exits non-zero when any row misses at a corner it is not held at (edge_code8
+# away from typical), so its status is not used: the fit stops on a missing or garbled table
+TRIM_RUNS := build/signoff/cascodeladder.sim.ac/spec/ac
+trimfit: all
+	rm -rf $(TRIM_RUNS)
+	-signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 > build/trimfit.log 2>&1
+	tclsh design/trim_fit.tcl -runs $(TRIM_RUNS) \
+	  -label " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with uncommitted changes')" > build/trim_fit.md
+	mv build/trim_fit.md docs/trim_fit.md
+
+# the whole sign-off of both configurations: the filter, and the drawn OTA alone; only
+# SIGNOFF PASS is signed off. Both run even when the first fails.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/ota.toml || status=1; \
+	exit $$status
 
 # own measurement scripts: short tests with known answers
 unit:

@@ -43,3 +43,33 @@ The same five-corner run reads lead_pm_deg 43.9 deg at tt (3.46 MHz), 30.3 at ss
 
 The startup bench of d3649d4 forced every OTA output to vdda with .ic at the operating point, and signoff printed the note of ngspice's transient fallback for it (design review R18). As the bench's comment records from the run that showed it, at ff_cold with the integrators released that operating point did not converge, and the fallback dropped the forcing: the outputs started at vcm, not at the rail.
 Fixed: every case starts at 0 V on every node with both supplies ramping from 0 V in 1 us (tran with uic, no operating point). In cases 2 to 5 a switch holds every OTA output at a rail until 2 us and then opens; the bench prints each case's distance from vcm just before release (cm_held_mv_caseN, 1054 mV held at vdda and 714 mV at vssa at tt) to show the start state. `signoff sim signoff/cascodeladder.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` prints no fallback note and reads cm_err_mv 1.28 (tt), 14.3 (ss_cold), 2.79 (ss_hot), 2.38 (ff_cold) and 5.20 mV (ff_hot), met. The first version of the hold gave its gate a source with two equal time points in the dead-supply case (an ngspice warning); the release time now stays at 2 us in every case.
+
+## Trim law squeezed at the slow end
+
+The five-corner ac run of 6a11bae (`signoff sim signoff/cascodeladder.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`) read a worst half-step of 3.26% (ss_cold, codes 2 and 3) over the codes that dies between ss_hot and ff_cold need, so a die midway between those codes misses 10 MHz by more than 3%.
+The law C(k)/Cref = 0.63 + 0.05 k spent two codes below the slowest target (0.748 at ss_hot) and kept 3.0% of spare range at ff_cold.
+design/trim_fit.tcl fits every corner's sixteen edges as K/(C(k) + a) and found the cause of the spread in the passives: K moves 1.41 times from ss_hot to ff_cold, which is what the poly resistors' corners and temperature coefficient give, and C moves with the MIM corners.
+The OTAs' finite wt shows as the offset a, 0.021 to 0.025 Cref, worth about 0.5% of the range, and the fit's residuals (0.13% at most) leave no room for parasitics that move with the code.
+Drawing the fixed part in one, two or four plates moves the least margin by 0.04%, through the MIM's edge growth at the cap corners.
+We set the law to the fit's optimum and refitted it twice with `make trimfit`: 0.710 + 0.0421 k, a 105.2 fF unit, two fixed plates and the switches scaled with their capacitance (2.49 um units, whose Ron x W near threshold matches the 2.9 um replica's).
+The run of dbe92f0 (`make trimfit`, docs/trim_fit.md) reads margins of 0.30% (code 1000 at typical), 0.30% (code 15 at ff_cold) and 0.30% (worst half-step 2.70%), positive but thin.
+
+## Edge after trim under mismatch: the last lobe moves with each seed
+
+The mismatch run of dbe92f0 (`signoff sim signoff/cascodeladder.toml ac --corner tt,ss_hot,ff_cold -j 2`, eight seeds) missed the edge_mismatch row twice.
+At ss_hot, seed 1 sank the last lobe to 0.58 dB below the DC gain, so the edge fell to the dip before it (8.25 MHz at code 0, and no lower code exists).
+At ff_cold, seed 4 raised the lobe to 1.56 dB and the edge to 10.36 MHz at code 15, the top code.
+The same seeds do the same at typical (seed 1: lobe 0.87 dB below the DC gain), and the output common mode stays 67-79 dB below the differential output over the lobe's octave, so the common-mode path is not the coupling.
+
+The switches conduct near threshold: one 2.9/0.15 lvt unit reads 11.4 kOhm at tt, and its on-resistance moves 1.7% per mV of gate drive (operating points of one device in a scratch deck).
+The bias cell's replica is a single such unit, so its threshold mismatch (8.3 mV sigma from the kit's 5.5 mV um) and the vlead amplifier's offset move vlead, and the lead of all six integrators with it.
+Seed 1 put vlead 7.7 mV low at ss_hot.
+Two diagnostic copies of that seed's deck at 6bfe0c3, with vlead forced by a source and not kept in the project, separated the causes: with vlead held at its nominal 1.335 V the lobe came back from -0.58 to +0.24 dB, and without mismatch but with vlead 7.7 mV low it fell from 1.06 to 0.23 dB.
+About half of the drop is therefore vlead, at about 0.11 dB per mV, and the other half comes from mismatch not yet located (by their area, the integrators' own switches account for about a tenth of a dB of it).
+The trim's margins of 0.3% cannot absorb a 1% move of the edge, so this row stays missed until the replica averages its threshold over many units and the switches run at a larger gate drive.
+
+## Output offset under mismatch
+
+The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.
+The integrators' own outputs carry offsets of the same size (up to 9 mV at I3, I4 and I5 in the worst seeds), so no single stage multiplies it.
+The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down at its source, the OTAs' input offset and the ladder's DC gain from each OTA to the output.

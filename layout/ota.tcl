@@ -8,7 +8,8 @@
 # ends of its row; the first stage's loads and the error amplifier's tails stand one finger a
 # device around the reference diode MBD, each pair with its centroid on MBD, and MBA (MBD's
 # one-finger copy) is drawn as two half-width fingers, one each side of MBD; the error
-# amplifier's diode loads MDC and MDX are two half-width fingers each, in the order CDDC; the
+# amplifier's diode loads MDC and MDX are one full-width finger each, side by side at the
+# centre of the sinks' row they mirror into, which gains a dummy each side of them; the
 # bias mirror MBN and MBC (one finger each, too narrow to split) stand side by side on a
 # shared source; the error amplifier's pair MES and MEV sit in wells of their own, tied to
 # their sources, one each side of the input pair; the pd switches are interdigitated. The Miller capacitors stand mirrored at the two ends of the bottom
@@ -90,7 +91,7 @@ set bands {
         {vssa {MBN MBC MSC MNC MNO MNI MNP MNN} "AB|C|D|E|F|G|H"}
         {vssa {MCNP MCNN} "a|A|B|B|A|A|B|B|A|a"}
         {vssa {M2P M2N} "a|A|B|B|A|A|B|B|A|A|B|B|A|A|B|B|A|A|B|B|A|a"}
-        {vssa {MSP MSN MDC MDX} "aAABBBBAAa|CDDC"}
+        {vssa {MSP MSN MDC MDX} "aAABBb|CD|bBBAAa"}
         {vssa {RZP RZN RDEG} "AB|C"}
     }
     {
@@ -123,9 +124,12 @@ set clear(mim) 1.8       ;# an unrelated metal3 stays 1.34 um from a MIM plate (
 # the tables, by name
 foreach {name model w l nf d g s b} $mos { set device($name) [list mos $model $w $l $nf $d $g $s $b] }
 foreach {name l p m} $res { set device($name) [list res res_high_po_1p41 1.41 $l 1 $p $m vssa vssa] }
-# single-finger devices drawn as two fingers of half the width, so that they can stand on
-# their partner's centroid; LVS merges the parallel fingers back into the table's device
-foreach name {MBA MDC MDX} { lset device($name) 4 2 }
+# MBA, a single finger, drawn as two fingers of half the width, so that it can stand on
+# MBD's centroid; LVS merges the parallel fingers back into the table's device. MDC and MDX
+# stay one 7.2 um finger: the finger width sets the diode's threshold against the 7 um sink
+# fingers, and half-width fingers raise the output common mode 15 mV, which the filter's
+# lead follows at about 0.1 dB per mV (docs/ota_layout.md)
+lset device(MBA) 4 2
 
 # output beside the other built files, from a clean folder
 file mkdir build/layout

@@ -78,3 +78,10 @@ The offset row (3 sigma of the differential DC output over eight seeds at typica
 The integrators' own outputs carry offsets of the same size (up to 9 mV at I3, I4 and I5 in the worst seeds), so no single stage multiplies it.
 The diagnostic copy of seed 1 with the OTAs' mismatch switched off read 0.01 mV against 13.3 mV, so the OTAs set the whole offset, and the ladder's resistors and the bias cell add nothing measurable.
 The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down in the OTAs (input pair and folding sinks sized for matching).
+
+## The drawn OTA's CMFB diodes
+
+The first drawing of the OTA (layout/ota.tcl before this note) split the error amplifier's diode loads MDC and MDX into two 3.6 um fingers each (CDDC) where the schematic has one 7.2 um finger.
+In the filter at tt it missed edge_code8 (7.43 MHz against 9.5 to 10.5) and atten20 (36.6 dB against 45): the narrower fingers moved the diodes' threshold against the 7 um sink fingers, the OTAs' output common mode rose 15 mV, and the lead, set against a replica centred on vcm, lost gate drive (about 0.1 dB per mV).
+Drawn as one 7.2 um finger each at the centre of the sinks' row, the output common mode stands within 1.6 mV of the schematic's at tt, ss_cold and ff_hot, and at tt edge_code8 reads 9.572 MHz and atten20 56.04 dB (docs/ota_layout.md, `signoff sim` on a scratch copy of signoff/cascodeladder.toml with the OTA's layout).
+A device drawn in other fingers than its schematic's is a different device to the kit's models: the layout keeps each finger width of the schematic.

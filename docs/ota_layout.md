@@ -9,44 +9,45 @@ lists the matching as drawn. docs/ota_layout.png is drawn from that GDS by layou
 
 ## Checks and figures
 
-From `signoff run signoff/ota.toml -v` on the layout branch (the script of this commit):
+From `signoff run signoff/ota.toml --only drc,lvs,pex -v` and `--only faults -v` on the layout
+branch (the script of this commit, the CMFB diodes MDC and MDX one 7.2 um finger each):
 
 | item | result |
 |---|---|
 | drc (KLayout deck and Magic's rules) | no violation |
 | lvs | 52 devices and 12 ports match |
-| pex | 1740 fF of wiring capacitance ("c"; no wire resistance) |
+| pex | 1741 fF of wiring capacitance ("c"; no wire resistance) |
 | ota.area_um2 | 15730 (114.0 x 138.0 um), reported, not bound |
 | fault ota_layout_missing_via | caught by lvs (zp and zn open at the Miller capacitors' top plates) |
 | ota_pm | see below; open while intcap and bias are schematics |
 
-ota_loop on the extracted OTA, with intcap and bias as schematics and the integrator's
-estimated wire loads still in place (`signoff sim signoff/ota.toml ota_loop --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`), beside the same bench on the OTA's schematic
-(`... --schematic`):
+ota_loop on the extracted OTA (merged, below), with intcap and bias as schematics and the
+integrator's estimated wire loads still in place (`signoff sim signoff/ota.toml ota_loop
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, 6 s wall), beside the same bench on the OTA's
+schematic (`... --schematic`, from the earlier drawing; the schematic has not changed):
 
 | corner | pm_deg extracted | ugf_mhz extracted | pm_deg schematic |
 |---|---|---|---|
-| tt | 74.3 | 235 | 83.1 |
-| ss_cold | 79.9 | 279 | 90.2 |
-| ss_hot | 76.2 | 189 | 84.9 |
-| ff_cold | 71.2 | 317 | 80.7 |
-| ff_hot | 67.6 | 218 | 75.4 |
+| tt | 74.9 | 235 | 83.1 |
+| ss_cold | 80.5 | 280 | 90.2 |
+| ss_hot | 76.9 | 190 | 84.9 |
+| ff_cold | 71.8 | 318 | 80.7 |
+| ff_hot | 68.2 | 218 | 75.4 |
 
 Every run found one unity crossing. The extracted OTA loses 8 to 10 deg against its schematic.
 The signoff run holds the row open ("bias, intcap has no layout yet"): only the OTA is drawn.
 
 ## Extracted wiring at the OTA's pins
 
-Summed from build/signoff/ota/netlists/ota.spice (the extraction of the run above), total
-capacitance on each net and the part of it to vssa:
+Summed from build/extracted/ota.spice (`make extracted`, the drawing of this commit), total
+wiring capacitance on each net and the part of it to vssa:
 
 | net | total fF | to vssa fF |
 |---|---|---|
-| inp / inn | 40.0 / 36.1 | 3.4 / 3.2 |
-| outp / outn | 174.3 / 174.3 | 53.4 / 54.4 |
-| o1p / o1n | 70.8 / 71.9 | 17.2 / 12.2 |
-| zp / zn | 69.8 / 58.9 | 9.0 / 4.4 |
+| inp / inn | 40.4 / 36.1 | 3.4 / 3.2 |
+| outp / outn | 174.0 / 173.7 | 53.1 / 55.8 |
+| o1p / o1n | 70.6 / 71.0 | 17.6 / 12.3 |
+| zp / zn | 69.9 / 58.9 | 9.2 / 4.4 |
 
 The halves differ by up to 11 fF (zp against zn, beside 1.2 pF Miller capacitors) and 4 fF at
 the inputs (beside 3.4 pF of integrating capacitance at code 15): the metal3 trunks stand in
@@ -77,47 +78,67 @@ gives pm 73.69 deg and ugf 233.5 MHz on the merged netlist, and the same to the 
 digit on Magic's own (the same command on a copy of signoff/ota.toml whose `extracted` names
 build/extracted/ota.spice; 2.7 s against 5.1 s).
 
+## The CMFB diodes
+
+The error amplifier's diode loads MDC and MDX are drawn as the schematic has them, one 7.2 um
+finger each (l 1), in the sinks' row: `aAABBb|CD|bBBAAa`, the two diodes side by side on a
+shared source at the centre of the sinks MSP and MSN they mirror into, with a dummy sink
+finger each side of them so that the sinks' inner fingers keep a neighbour as their outer ones
+do. MBA alone is still drawn as two half-width fingers about MBD.
+
+An earlier drawing had MDC and MDX as two 3.6 um fingers each (`aAABBBBAAa|CDDC`). The finger
+width sets the diode's threshold against the 7 um sink fingers: with the half-width fingers the
+output common mode stood 15 mV high (0.7287 against 0.7136 V at tt), and the filter's lead,
+a gate rail set against a replica centred on vcm, follows the output common mode at about 0.1
+dB per mV. In the filter at tt that drawing gave edge_code8 7.43 MHz (9.5 to 10.5) and atten20
+36.6 dB (at least 45), against 9.52 MHz and 54.6 dB of the schematic at that time. Putting only
+those two devices back at one 7.2 um finger in the extracted netlist gave 9.50 MHz at code 8;
+the schematic with them as then drawn gave 7.33 MHz. The parasitic capacitors were not the
+cause (the merged netlist without them gave 7.32 MHz), nor the OTA's differential gain.
+
 ## The drawn OTA in the filter (not yet in signoff/cascodeladder.toml)
 
-`signoff sim COPY ac --corner tt -j 2`, where COPY is signoff/cascodeladder.toml with the
-OTA's [[cell]] (layout build/layout/ota.gds, extracted build/extracted/ota_merged.spice):
+`signoff sim COPY ac --corner C -j 2`, where COPY is a scratch copy of
+signoff/cascodeladder.toml with the OTA's [[cell]] added (layout build/layout/ota.gds,
+extracted build/extracted/ota_merged.spice), beside `signoff sim signoff/cascodeladder.toml ac
+--corner C -j 2` (the schematic), both on this commit. edge_code8 binds at tt only; the other
+rows at every corner. The output common mode is I1's, (o1p + o1n)/2, from an operating point
+at code 8 of each run's own deck (the ac deck's circuit with an `op` in place of its control
+section); vcm is the bias cell's reference.
 
-| row | schematic | drawn OTA, merged | drawn OTA, Magic's own |
-|---|---|---|---|
-| edge (MHz, code picked by the trim) | 9.997 | 10.111 | 10.111 |
-| edge_code8 (MHz, 9.5 to 10.5) | 9.519 | 7.429, missed | 7.429, missed |
-| atten20 (dB, at least 45) | 54.57 | 36.60, missed | 36.60, missed |
-| ripple (dB, at most 1.5) | 1.230 | 1.185 | 1.185 |
+| row | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| edge (MHz, 9.7 to 10.3) | 9.913 | 9.964 | 10.217 | 9.744 | 9.993 | 10.017 |
+| edge_code8 (MHz, 9.5 to 10.5 at tt) | 9.524 | 9.572 | 7.767 | 7.793 | 12.319 | 12.355 |
+| atten20 (dB, at least 45) | 56.01 | 56.04 | 54.95 | 58.01 | 56.05 | 56.06 |
+| ripple (dB, at most 1.5) | 1.036 | 1.249 | 1.529, missed | 1.927, missed | 1.529, missed | 1.818, missed |
+| I1 output common mode (V) | 0.7135 | 0.7137 | 0.6317 | 0.6301 | 0.7909 | 0.7922 |
+| vcm (V) | 0.7149 | 0.7148 | 0.6443 | 0.6443 | 0.7856 | 0.7855 |
 
-The merged and Magic's own netlists agree to ten digits. Every operating point of the drawn
-OTA's run still needs true gmin stepping (17 of 17; the schematic's complete in dynamic gmin
-stepping). Wall time of the command (its two runs, tt and tt at 27 C, side by side), on this
-shared machine at a load average of 11 to 12 on 8 cores, one after another:
+With the diodes as the schematic has them the drawn OTA's output common mode stands within
+1.6 mV of the schematic's at the three corners, and at tt every row meets. The ripple row
+misses at ss_cold and ff_hot on the schematic too (1.529 dB); the drawn OTA adds 0.3 to 0.4 dB
+there, and 0.2 dB at tt, which is still met. Each command also runs its corner's rows at 27 C,
+at vdda 1.62 and 1.98 V and over 8 mismatch seeds. The same rows miss on the schematic and the
+drawn OTA at each of the three corners, none on the drawn OTA alone: offset (3 sigma 24 to 28
+mV, at most 10), ripple_fast_low_vdd (tt 1.718 and 2.136 dB, ss_cold 1.529 and 1.927, ff_hot
+3.288 and 3.654), edge_slow_high_vdd at ss_cold (8.79 and 8.94 MHz) and ripple_slow_high_vdd
+at ff_hot (1.529 and 1.818 dB).
 
-| netlist, deck | wall | cpu | gmin notes |
-|---|---|---|---|
-| schematic, benches/ac.sp | 24 s | 46 s | dynamic, completed |
-| Magic's own (earlier, load not noted) | 6 min 10 s | 12 min 6 s | true, 17 of 17 |
-| merged, benches/ac.sp | 60 s | 100 s | true, 17 of 17 |
-| merged, with `.option klu` | 48 s | 90 s | true, 17 of 17 |
-| merged, with a .nodeset of the schematic's operating point | 41 s | 78 s | true, 8 of 17 |
-| merged, both | 19 s | 35 s | none |
+Every operating point of these runs completed in dynamic gmin stepping, the drawn OTA's as the
+schematic's (the earlier drawing needed true gmin stepping in all 17). Wall time of each
+command (12 ngspice runs a corner, two at a time; this shared machine at a load average of 2
+to 4 on 8 cores):
 
-The last three are scratch copies of benches/ac.sp; the circuit is unchanged. The .nodeset
-holds the 379 circuit nodes (under xdut) of the schematic filter's operating point at tt, code
-8; with KLU it must leave out the fixture's nodes that only sources drive (cm_drive), which
-KLU cannot give a nodeset ("KLU mode cannot create a new element"), and the run aborts. KLU and
-the .nodeset each alone give the rows above to every printed digit; both together give edge
-10.099 MHz (10.111 without): the operating points differ by 45 uV at most (within ngspice's
-tolerance), and the filter's sensitivity to its common mode (below) turns that into 0.1%.
+| corner | schematic wall / cpu | drawn wall / cpu |
+|---|---|---|
+| tt | 7 min 42 s / 14 min 55 s | 12 min 24 s / 24 min 6 s |
+| ss_cold | 6 min 56 s / 13 min 43 s | 10 min 34 s / 21 min 3 s |
+| ff_hot | 5 min 26 s / 10 min 48 s | 8 min 58 s / 17 min 49 s |
 
-The cause of the missed rows, found by putting the schematic's devices into the extracted
-netlist one group at a time (one ac at code 8 each): the CMFB diodes MDC and MDX, drawn as two
-3.6 um fingers each (CDDC) where the schematic has one 7.2 um finger. The narrower fingers
-move the diode against the 7 um sink fingers, and the output common mode rises by 15 mV
-(0.7287 against 0.7136 V). With only those two devices back at one 7.2 um finger the edge at
-code 8 returns to 9.50 MHz; the schematic with them as drawn gives 7.33 MHz. The filter itself
-is that sensitive to the OTAs' output common mode: the schematic with the OTAs' CM reference
-raised 5 mV gives 7.77 MHz at code 8, 15 mV gives 7.37 MHz. The parasitic capacitors are not
-the cause (the merged netlist without them gives 7.32 MHz), nor the OTA's differential gain
-(73.6 dB at 10 kHz and 29.0 dB at 10 MHz in I1, both netlists).
+The merged netlist, KLU and a .nodeset: on the earlier drawing, one ac command at tt (then two
+runs) took 60 s on the merged netlist and 6 min 10 s on Magic's own, with the same figures to
+ten digits; `.option klu` and a .nodeset of the schematic's operating point (379 nodes under
+xdut, less the fixture nodes only sources drive, which KLU cannot take) each kept every printed
+digit and together brought it to 19 s, with edge 10.099 against 10.111 MHz, the operating
+points 45 uV apart. Those were scratch copies of benches/ac.sp and were not rerun here.

@@ -71,7 +71,7 @@ thirty fingers of the input pair's pfet_01v8_lvt (w 10, l 0.35; tt_mm, 0.7 V of 
 0.9 V across, seeds 0 to 79): drain current spread 14.9 uA as thirty instances, 15.4 uA merged
 with m = mult = 30 (ratio 1.03), 87 uA with m = 30 alone (5.84, about sqrt(30)).
 
-From `signoff run signoff/ota.toml --only drc,lvs,pex` with the merged netlist: drc no
+On the earlier drawing (diodes CDDC), from `signoff run signoff/ota.toml --only drc,lvs,pex` with the merged netlist: drc no
 violation, lvs "52 devices and 12 ports match", pex 1740 fF of wiring; `--only faults`: the
 missing-via fault is still caught by lvs. `signoff sim signoff/ota.toml ota_loop --corner tt`
 gives pm 73.69 deg and ugf 233.5 MHz on the merged netlist, and the same to the last printed

@@ -10,7 +10,23 @@
 + params: probe=0 dm_v=0 dm_i=0 cm_v=0 cm_i=0 out_cm_v=0 out_cm_i=0 lead_v=0 lead_i=0
 
 * bias, vcm
-xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead replica_gate pd_a pdb_a vdda vssa bias
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead replica_gate vcmr pd_a pdb_a vdda vssa bias
+
+* the replica's centre, vcmr: the OTAs' own output common mode, sensed on I2-I5 (whose
+* inputs take only OTA outputs, so their virtual grounds, where the switches sit, stand at
+* the same common mode). The OTAs' common-mode error against vcm (-14 to +5 mV over the
+* supply and the corners) then moves the replica with the switches. 8 x 40 kOhm, as the
+* OTA's own sense resistors (5 kOhm seen from vcmr); the replica draws no DC from vcmr
+* (M28 sinks what M18 and M19 source); 1.6 pF puts the sense's pole near 20 MHz.
+xrs_2p o2p vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_2n o2n vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_3p o3p vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_3n o3n vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_4p o4p vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_4n o4n vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_5p o5p vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_5n o5n vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=174
+xcs_r vcmr vssa sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 
 * vlead loop probe: a wire unless the stab bench sets lead_v or lead_i (+ on the driver's side)
 vlead_probe vlead replica_gate dc 0 ac {lead_v}

@@ -15,6 +15,7 @@ C {iopin.sym} -200 240 0 0 {name=p7 lab=ib5}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vcm}
 C {iopin.sym} -200 320 0 0 {name=p200 lab=vlead}
 C {iopin.sym} -200 340 0 0 {name=p201 lab=replica_gate}
+C {iopin.sym} -200 380 0 0 {name=p202 lab=vcmr}
 C {iopin.sym} -200 360 0 0 {name=p9 lab=pd_a}
 C {iopin.sym} -200 400 0 0 {name=p10 lab=pdb_a}
 C {iopin.sym} -200 440 0 0 {name=p11 lab=vdda}
@@ -139,7 +140,7 @@ C {lab_pin.sym} 2000 430 0 0 {name=p89 lab=vssa}
 T {vcm decoupling 1.6 pF: 2 pF settles in 450 ns at high R and C} 2030 400 0 0 0.2 0.2 {}
 
 T {vlead: gate rail of the integrator switches} 2300 -200 0 0 0.3 0.3 {}
-T {The amplifier sets vlead so that the replica, one switch unit with its channel centred on vcm, conducts like the poly resistor R1R + R2R: the switches then track the ladder resistors, which the trim law follows.} 2300 -160 0 0 0.2 0.2 {}
+T {The amplifier sets vlead so that the replica, one switch unit with its channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 2.5 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I. Vos rises with temperature like the OTAs' 1/gm (kT/q over their bias current), so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M16 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=p301 lab=ibias}
 C {lab_pin.sym} 2320 200 0 0 {name=p302 lab=vssa}
@@ -192,12 +193,12 @@ C {lab_pin.sym} 3680 360 0 0 {name=p606 lab=tail_b}
 C {lab_pin.sym} 3660 330 0 0 {name=p607 lab=vssa}
 T {degeneration, 10 kOhm between the tail halves: the pair's gm falls about threefold in weak inversion (ss_cold), so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop} 3600 500 0 0 0.2 0.2 {}
 T {tail split in two 10 uA halves, W 60 each against W 120 of the diode M21, for a low vdsat: 50 mV of headroom at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}
 C {lab_pin.sym} 3570 200 0 0 {name=p330 lab=vssa}
 C {lab_pin.sym} 3570 170 0 0 {name=p331 lab=ld}
 C {lab_pin.sym} 3570 230 0 0 {name=p332 lab=tail_a}
-T {lvt pair, W 40 L 2: inputs sit at vcm; xa on the output side, the second stage inverts; wide for a low vgs under the 50 mV headroom} 3510 260 0 0 0.2 0.2 {}
+T {lvt pair, M23 W 72 against M24 W 40, L 2: at equal tail halves (RDEG carries no DC at balance) xb sits Vos below xa: 28 mV at tt, 24.5 mV at -40 C, 31.4 mV at 85 C (operating points at the five corners), most of the replica's 32 mV; inputs near vcmr; xa on the output side, the second stage inverts; wide for a low vgs under the 50 mV headroom} 3510 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 200 0 0 {name=M24 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 200 0 0 {name=p333 lab=xa}
 C {lab_pin.sym} 3820 200 0 0 {name=p334 lab=vssa}
@@ -221,14 +222,14 @@ C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=replica_gate}
 C {lab_pin.sym} 2820 200 0 0 {name=p346 lab=vssa}
 C {lab_pin.sym} 2820 170 0 0 {name=p347 lab=xa}
 C {lab_pin.sym} 2820 230 0 0 {name=p348 lab=yb}
-T {replica: one switch unit, triode at 25 mV; its gate is a pin of its own, joined to vlead one level up through the stab bench's probe} 2760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3050 200 0 0 {name=R1R W=1.41 L=21.2 model=res_high_po spiceprefix=X mult=1}
+T {replica: one switch unit, triode at about 32 mV; its gate is a pin of its own, joined to vlead one level up through the stab bench's probe} 2760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 200 0 0 {name=R1R W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3050 170 0 0 {name=p349 lab=xb}
-C {lab_pin.sym} 3050 230 0 0 {name=p350 lab=vcm}
+C {lab_pin.sym} 3050 230 0 0 {name=p350 lab=vcmr}
 C {lab_pin.sym} 3030 200 0 0 {name=p351 lab=vssa}
 T {half of R, set on the ac bench at the five corners} 3080 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3050 400 0 0 {name=R2R W=1.41 L=21.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3050 370 0 0 {name=p352 lab=vcm}
+C {sky130_fd_pr/res_high_po.sym} 3050 400 0 0 {name=R2R W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3050 370 0 0 {name=p352 lab=vcmr}
 C {lab_pin.sym} 3050 430 0 0 {name=p353 lab=yb}
 C {lab_pin.sym} 3030 400 0 0 {name=p354 lab=vssa}
 T {other half} 3080 400 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ proc main {} {
     append text [deck::expand fixture.inc] [deck::expand tran_circuit.inc]
     append text ".control\ntran 0.5n 5u 0 2n\nlet tone_phase = $::tone_phase\n" [deck::expand tran_measure.inc] ".endc\n.end\n"
     set log [deck::run tran $text]
-    foreach name {wake_us gain1m_db power_mw ready_us ready_err_pct input_phase_at_release_deg} {
+    foreach name {wake_us gain1m_db power_mw ready_us ready_err_pct input_phase_at_release_deg lead_err_mv} {
         puts "$name = [deck::figure $log $name]"
     }
 }

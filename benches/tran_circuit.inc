@@ -13,4 +13,4 @@ xseq clk rst_n pd short0 short1 short2 short3 short4 short5 ready vddd 0 wake_se
 cready ready 0 10f
 .include dut.inc
 
-.save v(outp) v(outn) v(pd) v(halfd) v(ready) v(short0) v(short5) v(vdda) v(vdda_src) i(vvdda) v(vcm)
+.save v(outp) v(outn) v(pd) v(halfd) v(ready) v(short0) v(short5) v(vdda) v(vdda_src) i(vvdda) v(vcm) v(xdut.vlead)

@@ -31,3 +31,9 @@ meas tran power_avg avg supply_power from=3u to=5u
 let power_mw = power_avg*1e3
 let ready_us = (t_ready - t_pd_fall)*1e6
 print wake_us gain1m_db power_mw ready_us ready_err_pct input_phase_at_release_deg
+
+* the switch gate rail at the first release (I6) against its settled value at the end
+meas tran vlead_at_release find v(xdut.vlead) at=$&t_release_i6
+meas tran vlead_settled avg v(xdut.vlead) from=4.5u to=5u
+let lead_err_mv = 1000*(vlead_at_release - vlead_settled)
+print lead_err_mv

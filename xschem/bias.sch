@@ -187,11 +187,11 @@ C {lab_pin.sym} 3780 400 0 0 {name=p601 lab=td}
 C {lab_pin.sym} 3820 400 0 0 {name=p602 lab=vssa}
 C {lab_pin.sym} 3820 370 0 0 {name=p603 lab=tail_b}
 C {lab_pin.sym} 3820 430 0 0 {name=p604 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3680 300 0 0 {name=p605 lab=tail_a}
 C {lab_pin.sym} 3680 360 0 0 {name=p606 lab=tail_b}
 C {lab_pin.sym} 3660 330 0 0 {name=p607 lab=vssa}
-T {degeneration, 10 kOhm between the tail halves: the pair's gm falls about threefold in weak inversion (ss_cold), so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop} 3600 500 0 0 0.2 0.2 {}
+T {degeneration, about 36 kOhm (L 160) between the tail halves: the pair's gm falls several times in weak inversion; at L 70 the wider M23 and the 32 mV replica drop left 52.7 deg at ff_cold (stab bench, lead_pm), at L 160 67.7 deg; so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop} 3600 500 0 0 0.2 0.2 {}
 T {tail split in two 10 uA halves, W 60 each against W 120 of the diode M21, for a low vdsat: 50 mV of headroom at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}

@@ -78,3 +78,25 @@ The offset row (3 sigma of the differential DC output over eight seeds at typica
 The integrators' own outputs carry offsets of the same size (up to 9 mV at I3, I4 and I5 in the worst seeds), so no single stage multiplies it.
 The diagnostic copy of seed 1 with the OTAs' mismatch switched off read 0.01 mV against 13.3 mV, so the OTAs set the whole offset, and the ladder's resistors and the bias cell add nothing measurable.
 The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down in the OTAs (input pair and folding sinks sized for matching).
+
+## The last lobe over the supply range (design review R19)
+
+At ca97431 the lead followed only the poly resistors. `signoff sim signoff/cascodeladder.toml ac --samples 0` (five corners, the rows at the supply crossings and slow at 27 C) read the last lobe, the selected code's last ripple peak above the DC gain:
+
+| point (vdda) | ca97431 | replica on vcmr only | + pair offset, M23 60 um, R 10.6 um | + pair offset, M23 72 um, R 3.2 um (7dc1bfd) |
+|---|---|---|---|---|
+| tt (1.8) | 0.88 | 0.77 | 0.35 | 0.83 |
+| ss_cold (1.62) | 1.53 | -0.46 | -0.03 | 0.82 |
+| ss_cold (1.98) | -0.78, edge 8.79 MHz | -0.98 | -0.49 | 0.39 |
+| ss_hot (1.62) | 1.04 | 0.76 | 0.30 | 0.94 |
+| ss_hot 27 C (1.62) | 1.17 | 0.26 | 0.20 | 0.90 |
+| ff_cold (1.98) | 0.95 | 0.72 | 0.36 | 0.72 |
+| ff_hot (1.98) | 1.53 | 1.95 | 0.72 | 0.85 |
+| ff_hot (1.62) | 3.41, ripple 3.29 dB | 2.53 | 1.11 | 1.20 |
+
+The lobe moves about 0.12 dB per mV of the switches' gate drive (the switches conduct near threshold), and a lobe below 0 dB moves the edge to the dip before it.
+Three causes stood in it. (1) The OTAs' output common mode sits -14 to +5 mV from vcm over the corners and the supply (the CMFB amplifier's diode loads give it a gain near 2, and the current sources' channel-length modulation moves with vdda), while the replica was centred on vcm: the switches' gate drive moved by that error. (2) The OTAs' gm moves with temperature (kT/q over a fixed bias current) and with the supply (about 5-9% from 1.62 to 1.98 V); the poly does neither. (3) A gradient with process: the slow corners needed less lead than the fast ones at the same temperature.
+A slope of vlead with the supply alone cannot serve: fast at 85 C and slow at -40 C, both at 1.62 V, needed gate drives 27 mV apart (a sweep of a source in series with vlead in scratch decks of the previous bias cell, not kept).
+Attempt 1, the replica's centre on vcmr, the OTAs' own output common mode sensed by eight 40 kOhm resistors on I2-I5's outputs: the supply's share fell fourfold (ss_cold 2.3 dB over 1.62-1.98 V became 0.5 dB), but the temperature and process spread stayed (ss_cold -0.46 against ff_hot 1.95 dB).
+Attempt 2, most of the replica's reference made the vlead pair's built-in offset: M23 wider than M24, so that at equal tail halves xa stands Vos above xb, and Ron = R1R + R2R + Vos/I. Vos rises with temperature like the OTAs' 1/gm and does not follow the poly, which is the slow-fast gradient's sign. At 1.5 times (Vos 19.7 mV at tt) the spread halved (-0.49 to 1.11 dB) but the whole set sat low.
+Attempt 3, 1.8 times (Vos 24.5 mV at -40 C, 28.1 at tt, 31.4 at 85 C; R1R and R2R 3.2 um): the last column. Every ac row and both crossings met (edge 9.79-10.21 MHz, ripple at most 1.21 dB, the stretch bound met at every point); slow at 27 C with 1.98 V reads edge 10.27 MHz and fast at 27 C with 1.62 V 9.95 MHz (`signoff sim ... ac --corner ss_hot --at temp=27 --at vdd=1.98 --samples 0`, and the same at ff_hot with 1.62 V), which now have rows of their own. 1.6 times (M23 64 um, R 6.5 um) read 0.19 to 1.40 dB.

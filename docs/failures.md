@@ -101,7 +101,7 @@ At ca97431 the lead followed only the poly resistors. `signoff sim signoff/casco
 | ff_hot (1.62) | 3.41, ripple 3.29 dB | 2.53 | 1.11 | 1.20 |
 
 The lobe moves about 0.12 dB per mV of the switches' gate drive (the switches conduct near threshold), and a lobe below 0 dB moves the edge to the dip before it.
-Three causes stood in it. (1) The OTAs' output common mode sits -14 to +5 mV from vcm over the corners and the supply (the CMFB amplifier's diode loads give it a gain near 2, and the current sources' channel-length modulation moves with vdda), while the replica was centred on vcm: the switches' gate drive moved by that error. (2) The OTAs' gm moves with temperature (kT/q over a fixed bias current) and with the supply (about 5-9% from 1.62 to 1.98 V); the poly does neither. (3) A gradient with process: the slow corners needed less lead than the fast ones at the same temperature.
+Three causes stood in it. (1) The OTAs' output common mode sits -14 to +5 mV from vcm over the corners and the supply (the CMFB amplifier's diode loads give it a gain near 2, an estimate from its sizes that was not simulated, and the current sources' channel-length modulation moves with vdda), while the replica was centred on vcm: the switches' gate drive moved by that error. (2) The OTAs' gm moves with temperature (kT/q over a fixed bias current) and with the supply (about 5-9% from 1.62 to 1.98 V); the poly does neither. (3) A gradient with process: the slow corners needed less lead than the fast ones at the same temperature.
 A slope of vlead with the supply alone cannot serve: fast at 85 C and slow at -40 C, both at 1.62 V, needed gate drives 27 mV apart (a sweep of a source in series with vlead in scratch decks of the previous bias cell, not kept).
 Attempt 1, the replica's centre on vcmr, the OTAs' own output common mode sensed by eight 40 kOhm resistors on I2-I5's outputs: the supply's share fell fourfold (ss_cold 2.3 dB over 1.62-1.98 V became 0.5 dB), but the temperature and process spread stayed (ss_cold -0.46 against ff_hot 1.95 dB).
 Attempt 2, most of the replica's reference made the vlead pair's built-in offset: M23 wider than M24, so that at equal tail halves xa stands Vos above xb, and Ron = R1R + R2R + Vos/I. Vos rises with temperature like the OTAs' 1/gm and does not follow the poly, which is the slow-fast gradient's sign. At 1.5 times (Vos 19.7 mV at tt) the spread halved (-0.49 to 1.11 dB) but the whole set sat low.

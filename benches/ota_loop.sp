@@ -13,7 +13,12 @@ vbench bench 0 dc 3.3
 ibench bench ibias dc 20u
 vpd_a pd_a 0 dc 0
 vpdb_a pdb_a 0 dc {vdd}
-xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead vlead pd_a pdb_a vdda 0 bias
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 vcm vlead vlead vcmr pd_a pdb_a vdda 0 bias
+* the replica's centre on I6's own output common mode, two of the filter's 40 kOhm sense
+* resistors and its 1.6 pF (spice/cascodeladder.sp senses I2-I5 with eight)
+xrs_6p o6p vcmr 0 sky130_fd_pr__res_high_po w=1.41 l=174
+xrs_6n o6n vcmr 0 sky130_fd_pr__res_high_po w=1.41 l=174
+xcs_r vcmr 0 sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 
 * the other five bias outputs sink their 20 uA from vdda: their OTAs are not here
 vsink2 ib2 vdda dc 0

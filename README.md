@@ -13,38 +13,45 @@ cascodeladder is a hard-macro channel-select filter for one I or Q channel of a 
                   each Ik: one OTA, two capacitor banks; neighbours coupled by res_high_po
 ```
 
-Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a binary capacitor bank on each side. The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. Its gate rail vlead comes from a replica loop in the bias block that holds one switch unit at the conductance of a poly resistor, so the lead follows the ladder resistors over the corners. The ladder's resistors and signs come from `design/ladder.tcl`.
+Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a binary capacitor bank on each side. The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. Its gate rail vlead comes from a replica loop in the bias block: one switch unit, centred on the OTAs' own output common mode (sensed on I2-I5's outputs), is held at a drop made mostly of the loop amplifier's built-in offset, which rises with temperature as the OTAs' 1/gm does, and partly of a poly resistor, so the lead follows the OTAs' speed over process, temperature and supply. The ladder's resistors and signs come from `design/ladder.tcl`.
 
 ## Results
 
-Every figure below is on the schematic (leaf cells netlisted from xschem, estimated wire loads), from `signoff run signoff/cascodeladder.toml` at this commit, which CI repeats; build/signoff/cascodeladder/report.json holds them. No figure is yet from the model or an extracted layout.
+Every figure below is on the schematic (leaf cells netlisted from xschem, estimated wire loads), from the clean-clone run of `.ci/run` at 71b5d7b (`signoff run signoff/cascodeladder.toml`; build/signoff/cascodeladder/report.json holds them). None is from the model or from the drawn OTA in the filter: the drawn OTA is simulated alone by signoff/ota.toml (docs/ota_layout.md), and putting it into the six integrators is still open.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| edge (after trim) | 9.7 to 10.3 MHz | 9.72 (code 4) | ss_cold, the worst of five corners | met |
-| edge_code8 | 9.5 to 10.5 MHz | 9.66 | tt | met |
-| atten20 | at least 45 dB | 54.3 | ss_hot, worst | met |
-| noise | at most 450 uVrms | 391.3 | ss_hot | met |
-| noise_300k | quoted | 338.7 | tt | quoted |
-| psrr | at least 40 dB | 55.2 | worst of 8 seeds at 5 corners | met |
-| wake | at most 2 us | 1.44 | worst corner | met |
-| pd_current | at most 1 uA | 0.027 | ff_hot, vddd 1.62 and 1.98 | met |
+| edge (after trim) | 9.7 to 10.3 MHz | 9.88 to 10.21 | five corners (10.21 at ff_cold) | met |
+| edge_code8 | 9.5 to 10.5 MHz | 9.51 | tt | met |
+| atten20 | at least 45 dB | 53.9 | ff_cold, worst | met |
+| noise | at most 450 uVrms | 386.3 | ss_hot | met |
+| noise_300k | quoted | 334.5 | tt | quoted |
+| psrr | at least 40 dB | 51.5 | ss_hot seed 5, worst of 8 seeds at 5 corners | met |
+| wake | at most 2 us | 1.49 | ss_cold | met |
+| pd_current | at most 1 uA | 0.028 | ff_hot, vddd 1.62 and 1.98 | met |
 | power | at most 25 mW | 18.2 | tt | met |
-| func_tt | -0.5 to 0.5 dB | 0.18 | tt | met |
-| func | -0.5 to 0.5 dB | 0.21 | worst corner | met |
-| stab_dm | at least 60 deg | 75.2 | I6, ff_hot, worst of every unity crossing | met |
-| stab_cm | at least 45 deg | 54.2 | I6, ff_hot, cmo-cmi break (the output break never reaches unity gain) | met |
-| lead_pm (project row) | at least 60 deg | 30.3 | vlead loop, ss_cold, code 15 | missed |
-| lead_pm_slow_high_vdd (project row) | at least 60 deg | 21.0 | vlead loop, slow, -40 C, vdda 1.98 V, code 15 | missed |
-| startup | at most 50 mV | 14.3 | worst start, worst corner | met |
-| headroom | at least 0 mV | 15.1 | ss_cold | met |
-| edge_slow_room (project row) | 9.7 to 10.3 MHz | 9.94 (code 3) | slow, 1.62 V, 27 C | met |
-| ripple (stretch) | at most 1.5 dB | 1.53 | ff_hot | missed |
+| func_tt | -0.5 to 0.5 dB | 0.19 | tt | met |
+| func | -0.5 to 0.5 dB | 0.20 | ss_hot, worst | met |
+| stab_dm | at least 60 deg | 74.5 | ff_hot, worst of every unity crossing | met |
+| stab_cm | at least 45 deg | 54.2 | ff_hot, cmo-cmi break | met |
+| startup | at most 50 mV | 14.2 | ss_cold, worst start | met |
+| headroom | at least 0 mV | 58.8 | ss_cold | met |
+| ripple (stretch) | at most 1.5 dB | 1.09 | ss_cold, worst | met |
+| edge_slow_room (project row) | 9.7 to 10.3 MHz | 9.79 | slow, 1.62 V, 27 C | met |
+| lead_pm (project row) | at least 60 deg | 67.7 | vlead loop, ff_cold | met |
+| lead_pm_slow_high_vdd (project row) | at least 60 deg | 79.0 | slow, -40 C, 1.98 V | met |
+| trim_step (project row) | at most 3% | 2.70 | ss_hot | met |
+| edge / atten20 at slow, -40 C, 1.98 V (project rows) | 9.7 to 10.3 MHz / 45 dB | 10.01 / 54.7 | | met |
+| edge / atten20 at fast, 85 C, 1.62 V (project rows) | 9.7 to 10.3 MHz / 45 dB | 9.91 / 56.2 | | met |
+| ripple at those two crossings (stretch) | at most 1.5 dB | 1.22 / 1.18 | | met |
+| edge at slow, 27 C, 1.98 V and fast, 27 C, 1.62 V (project rows) | 9.7 to 10.3 MHz | 10.26 / 9.95 | | met |
+| headroom_mismatch (project row) | at least 0 mV | 34.9 | ss_cold seed 3 | met |
+| edge_mismatch (project row) | 9.7 to 10.3 MHz | 9.80 to 10.38 | ff_cold seed 4 at 10.38 (2 of 16 outside) | missed |
+| offset (project row) | within 10 mV, 3 sigma | -17.0 / +15.4 | tt, 8 seeds | missed |
+| lead_settle (project row) | within 5 mV | 108 to 141 | vlead at I6's release, ss_cold worst | missed |
 | model_edge, im3, seq_* | | | | not built yet |
 
-stab_dm, stab_cm, lead_pm and startup come from the corrected margin method and the startup bench's defined start (design review R13, R14, R18): `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and the same for startup, and lead_pm_slow_high_vdd from `signoff sim signoff/cascodeladder.toml stab --corner ss_cold --at vdd=1.98`, on the schematic; the whole sign-off run has not been repeated with them yet.
-
-The selected codes are 7 at tt, 4 at ss_cold, 2 at ss_hot, 15 at ff_cold and 13 at ff_hot; the ac bench prints every code's edge and last ripple peak at each corner.
+The selected codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 15 at ff_cold and 14 at ff_hot; the ac bench prints every code's edge and last lobe at each corner.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
 

@@ -39,6 +39,9 @@ After the fix, `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,
 The loop that holds vlead (replica switch, two-stage amplifier, 4 pF Miller capacitor in the bias cell) had no stability bench. The stab bench now breaks it at the replica's gate (the bias cell's replica_gate pin, joined to vlead through the probe in spice/cascodeladder.sp) at the selected code and at codes 0 and 15, and the project row lead_pm asks at least 60 deg.
 The same five-corner run reads lead_pm_deg 43.9 deg at tt (3.46 MHz), 30.3 at ss_cold (5.00 MHz), 49.7 at ss_hot, 37.1 at ff_cold and 56.0 at ff_hot, each at code 15, which loads vlead with every bit driver: the row is missed at every corner. Inside the specified range it is worse still at the slow, cold end with the higher supply: `signoff sim signoff/cascodeladder.toml stab --corner ss_cold --at vdd=1.98` reads 21.0 deg at 6.22 MHz (code 15), so that point has a project row of its own (lead_pm_slow_high_vdd); fast at 85 C with 1.62 V reads 58.0 deg. Its crossing lies at 2.4 to 5.3 MHz, inside the passband. The compensation (dominant pole on vlead, the static rail) belongs to the bias cell, xschem/bias.sch, and is not made here.
 
+Fix, in three tries on the bias cell. (1) At 492f870 a single-stage amplifier with its dominant pole on vlead met the margin (67 deg and more) and settled within 1.7 mV at release, but its loop gain of 26-38 dB left 1-5 mV of static error in the switches' gate drive, which at 0.1 dB per mV sank the slow corners' last lobe at 1.8 V; it was reverted. (2) Two stages kept for the loop gain (55-64 dB), the pair degenerated on a split tail, a nulling resistor and 4 pF of Miller capacitance: 66-78 deg, but slew-limited, vlead stood at 0.93 of its 1.42 V when I6 was released. (3) At 4b55810, 2 pF of Miller capacitance in two 22.6 um plates with the bottom plate on vlead: 63.6-78.6 deg at the five corners (stab bench, lead_pm), and the slew finishes in the precharge, but the stage overshoots (note "vlead not settled at the first release").
+After the lead change of 7dc1bfd (note "The last lobe over the supply range") the pair's wider M23 and the larger replica drop raised the loop's gain: the whole run of 7dc1bfd read lead_pm 52.7 deg at ff_cold and 55.4 at ff_hot. The degeneration went from 70 to 160 um (984f64c): `signoff sim signoff/cascodeladder.toml stab --corner ff_cold,ff_hot,tt` on that netlist reads 67.7, 69.3 and 73.6 deg.
+
 ## Startup bench's operating point only through the transient fallback (design review R18)
 
 The startup bench of d3649d4 forced every OTA output to vdda with .ic at the operating point, and signoff printed the note of ngspice's transient fallback for it (design review R18). As the bench's comment records from the run that showed it, at ff_cold with the integrators released that operating point did not converge, and the fallback dropped the forcing: the outputs started at vcm, not at the rail.
@@ -106,3 +109,14 @@ A slope of vlead with the supply alone cannot serve: fast at 85 C and slow at -4
 Attempt 1, the replica's centre on vcmr, the OTAs' own output common mode sensed by eight 40 kOhm resistors on I2-I5's outputs: the supply's share fell fourfold (ss_cold 2.3 dB over 1.62-1.98 V became 0.5 dB), but the temperature and process spread stayed (ss_cold -0.46 against ff_hot 1.95 dB).
 Attempt 2, most of the replica's reference made the vlead pair's built-in offset: M23 wider than M24, so that at equal tail halves xa stands Vos above xb, and Ron = R1R + R2R + Vos/I. Vos rises with temperature like the OTAs' 1/gm and does not follow the poly, which is the slow-fast gradient's sign. At 1.5 times (Vos 19.7 mV at tt) the spread halved (-0.49 to 1.11 dB) but the whole set sat low.
 Attempt 3, 1.8 times (Vos 24.5 mV at -40 C, 28.1 at tt, 31.4 at 85 C; R1R and R2R 3.2 um): the last column. Every ac row and both crossings met (edge 9.79-10.21 MHz, ripple at most 1.21 dB, the stretch bound met at every point); slow at 27 C with 1.98 V reads edge 10.27 MHz and fast at 27 C with 1.62 V 9.95 MHz (`signoff sim ... ac --corner ss_hot --at temp=27 --at vdd=1.98 --samples 0`, and the same at ff_hot with 1.62 V), which now have rows of their own. 1.6 times (M23 64 um, R 6.5 um) read 0.19 to 1.40 dB.
+
+## Headroom at 15 mV under the vlead amplifier (design review R17)
+
+The headroom bench of d3649d4 read 15.1 mV at ss_cold, at the vlead amplifier's tail: its single 20 uA tail sat under an nfet pair whose gates stand at vcm, 0.64 V at 1.62 V.
+Fixed at 492f870 and kept since: the tail split in two 10 uA halves of W 60 against W 120 of the diode, for a low saturation voltage, and the pair made nfet_01v8_lvt W 40 L 2 for a low gate-source voltage. The whole run of 7dc1bfd reads headroom 58.8 mV at ss_cold and headroom_mismatch 34.9 mV at its worst seed (ss_cold sample 3).
+
+## vlead not settled at the first release
+
+The tran bench prints lead_err_mv since 984f64c: vlead at I6's release, 0.5 us after pd falls, less its value at 4.5-5 us. `signoff sim signoff/cascodeladder.toml tran --corner C --samples 0` reads 110.3 mV at tt, 140.9 at ss_cold and 110.2 at ff_hot; a copy of the tt deck with vlead written out shows the rail rising from 0.24 us, overshooting to 1.57 V at 0.55 us, 1.42 V at I1's release (0.95 us) and within 1 mV of its final 1.404 V by 1.2 us.
+The amplifier slews from 0 V (the power-down clamp holds vlead at vssa): while vlead is below the replica's threshold the replica is off, M18 pulls xa to the top, the first stage is steered hard and the Miller capacitor winds up; the overshoot is its recovery.
+The wake row is met (1.40-1.49 us) because the tone settles after the rail does, but the lead is wrong for the first 0.5 us after release. Not fixed: the precharge count (8 cycles) cannot grow by the 0.5 us needed without taking wake to about 2 us, so the fix belongs to the amplifier (a clamp on xa during the slew, or a slew-rate start that does not wind up the Miller capacitor). The row lead_settle (5 mV, about 0.6 dB of the last lobe) stays in signoff/pending.

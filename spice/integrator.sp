@@ -1,4 +1,4 @@
-* integrator: one OTA, the two capacitor banks, estimated wire loads and the loop probes
+* integrator: one OTA, the two capacitor banks, the banks' estimated loads and the loop probes
 
 * The probe sources are wires unless a bench sets their AC values (stab bench, Middlebrook's
 * double injection). Each voltage source has its + terminal on the driver's side, and each
@@ -25,9 +25,10 @@ icm_probe vssa cmi dc 0 ac {cm_i}
 xcapp outp inn b0 b1 b2 b3 rst vlead vssa intcap
 xcapn outn inp b0 b1 b2 b3 rst vlead vssa intcap
 
-* estimated wire loads until the OTA is drawn
-* each bank's MIM bottom plates sit on its out pin, the OTA output (about 2% of 3.4 pF),
-* with the output routing; the inputs carry routing only
+* estimated loads of the parts not drawn: the capacitor banks and the wiring between cells.
+* Each bank's MIM bottom plates sit on its out pin, the OTA output (about 2% of 3.4 pF), with
+* the routing from the OTA to the banks; the inputs carry the routing from the banks' switch
+* side only. The OTA's own wiring is in its extraction (signoff/cascodeladder.toml, [[cell]] ota).
 cwire_outp outp vssa 70f
 cwire_outn outn vssa 70f
 cwire_inp inp vssa 20f

@@ -8,12 +8,14 @@ vshort4 short4 0 dc 0
 vshort5 short5 0 dc 0
 .include dut.inc
 
-* Starting guesses for the operating point, the same at every corner: the common mode of
-* every integrator's inputs and outputs at vcm (0.40 vdda) and the switch gate rail near its
-* value. From 0 V, ngspice's Newton iteration fails on the released filter and falls back to
-* gmin stepping (about 2000 iterations, 3 s a solve with the extracted OTAs); from these it
-* converges in about 40. A nodeset only starts the iteration: the solution is the circuit's
-* own (vlead at tt moved by 1 uV, within the solver's tolerance).
+* Starting guesses for the operating point: the common mode of every integrator's inputs and
+* outputs at vcm (0.40 vdda) and the switch gate rail at 0.78 vdda. From 0 V, ngspice's Newton
+* iteration fails on the released filter and falls back to gmin stepping (about 2000
+* iterations, 3 s a solve with the extracted OTAs). Newton converges only from guesses within
+* a few mV of the solution: these are at tt (about 40 iterations), and at the other corners,
+* where vlead - vcm differs by up to 90 mV, the solver steps gmin as it does without them.
+* A nodeset only starts the iteration: the solution is the circuit's own (vlead at tt moved
+* by 1 uV, within the solver's tolerance).
 .nodeset v(vcm)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd}
 .nodeset v(xdut.o1p)={0.4*vdd} v(xdut.o1n)={0.4*vdd} v(xdut.o2p)={0.4*vdd} v(xdut.o2n)={0.4*vdd}
 .nodeset v(xdut.o3p)={0.4*vdd} v(xdut.o3n)={0.4*vdd} v(xdut.o4p)={0.4*vdd} v(xdut.o4n)={0.4*vdd}

@@ -7,22 +7,20 @@ set trim_edge_code8 = 0
 set trim_edge_selected = 0
 set trim_step = 0
 set trim_prev_mhz = -1
-* The code reaches the circuit as the DC values of its four logic-level sources, altered
-* in place: each code's operating point then starts from the last one's, where alterparam
-* and reset would start every one cold (about 6 s of the extracted filter's 13 s a code).
-let trim_vddd = @vvddd[dc]
-set trim_vddd_value = "$&trim_vddd"
+* A deck that prints no per-code table (neither trim_lobes nor trim_step_from) stops at the
+* first code whose edge lies below 10 MHz: the edge falls as the code adds capacitance, so no
+* higher code lies nearer, and the code chosen is the one the whole table gives.
+set trim_early = 1
+if $?trim_lobes
+  set trim_early = 0
+end
+if $?trim_step_from
+  set trim_early = 0
+end
+set trim_done = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let trim_k = $code
-  let trim_vd = $trim_vddd_value
-  let trim_v0 = trim_vd*(trim_k - 2*floor(trim_k/2))
-  let trim_v1 = trim_vd*(floor(trim_k/2) - 2*floor(trim_k/4))
-  let trim_v2 = trim_vd*(floor(trim_k/4) - 2*floor(trim_k/8))
-  let trim_v3 = trim_vd*(floor(trim_k/8) - 2*floor(trim_k/16))
-  alter vcode0 dc = $&trim_v0
-  alter vcode1 dc = $&trim_v1
-  alter vcode2 dc = $&trim_v2
-  alter vcode3 dc = $&trim_v3
+  alterparam code = $code
+  reset
   ac dec 100 10k 40meg
   let trim_hdb = db($trim_out)
   let trim_g0 = trim_hdb[0]
@@ -91,8 +89,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set trim_edge_selected = "$&trim_edge_mhz"
     end
   end
+  if $trim_early = 1
+    if trim_edge > 0
+      if trim_edge < 10e6
+        set trim_done = 1
+      end
+    end
+  end
 
   destroy all
+  if $trim_done = 1
+    break
+  end
 end
 echo "trim_code = $trim_code"
 
@@ -109,14 +117,3 @@ if $trim_code < 0
 end
 echo "trim_used = $trim_used"
 alterparam code = $trim_used
-* the same code on the sources, for a deck that goes on without a reset
-let trim_k = $trim_used
-let trim_vd = $trim_vddd_value
-let trim_v0 = trim_vd*(trim_k - 2*floor(trim_k/2))
-let trim_v1 = trim_vd*(floor(trim_k/2) - 2*floor(trim_k/4))
-let trim_v2 = trim_vd*(floor(trim_k/4) - 2*floor(trim_k/8))
-let trim_v3 = trim_vd*(floor(trim_k/8) - 2*floor(trim_k/16))
-alter vcode0 dc = $&trim_v0
-alter vcode1 dc = $&trim_v1
-alter vcode2 dc = $&trim_v2
-alter vcode3 dc = $&trim_v3

@@ -142,6 +142,13 @@ test sunk-step {the drop between codes 11 and 12 is the worst half-step from 2 t
     list [expr {abs($got - $expected) < 0.01}] [expr {$expected > 9}]
 } -result {1 1}
 
+# A deck with no per-code table stops at the first code whose edge lies below 10 MHz: the
+# same code, from codes 0 to 8 only.
+test early-code {the search that stops early chooses the whole table's code} -body {
+    set run [run_case scaled_early.sp]
+    list [dict get $run trim_code] [dict exists $run trim_edge_mhz_code8] [dict exists $run trim_edge_mhz_code9]
+} -result {7 1 0}
+
 test flat-has-no-edge {no code returns to the DC gain: no code, a 100% step, no lobe} -body {
     set run [run_case flat.sp]
     list [dict get $run trim_code] [dict get $run trim_step_pct] [dict get $run trim_lobe_db_code8]

@@ -289,18 +289,30 @@ C {lab_pin.sym} 4070 200 0 0 {name=p506 lab=vssa}
 C {lab_pin.sym} 4070 170 0 0 {name=p507 lab=vlead}
 C {lab_pin.sym} 4070 230 0 0 {name=p508 lab=vssa}
 T {second-stage sink, 20 uA, W 120 as the diode} 4010 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2 model=cap_mim_m3_1 W=22.6 L=22.6 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2 model=cap_mim_m3_1 W=19.6 L=19.6 MF=2 spiceprefix=X}
 C {lab_pin.sym} 4300 70 0 0 {name=p509 lab=cz}
-C {lab_pin.sym} 4300 130 0 0 {name=p510 lab=vlead}
-T {Miller 2 pF in two 22.6 um plates (the kit draws 30 um at most), bottom plate (second terminal) on vlead, the driven node; the switch gates put 2-3 pF on vlead} 4330 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4500 100 0 0 {name=RZ W=1.41 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4300 130 0 0 {name=p510 lab=cb}
+T {Miller 1.5 pF in two 19.6 um plates (the kit draws 30 um at most), bottom plate (second terminal) on cb, joined to vlead through M38, the driven node; the switch gates put 2-3 pF on vlead. 1.5 pF, not 2: the crossing rises by a third (2.3-4.7 MHz at the five corners) and vlead follows vcmr while the OTAs settle at wake} 4330 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4500 100 0 0 {name=RZ W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 70 0 0 {name=p621 lab=out1}
 C {lab_pin.sym} 4500 130 0 0 {name=p622 lab=cz}
 C {lab_pin.sym} 4480 100 0 0 {name=p623 lab=vssa}
-T {nulling resistor, about 4 kOhm = (Cc + C_vlead)/(gm35 Cc): its zero falls on the pole at vlead} 4530 100 0 0 0.2 0.2 {}
+T {nulling resistor, about 12.7 kOhm; with M38 (3.2-4.1 kOhm) about 16.5 kOhm against 1/gm35 of 3.7-4.9 kOhm (operating points, five corners): a left-half-plane zero near 8.5 MHz, twice the crossing, adds the phase that lead_pm reads (76-95 deg). When the first stage lets go of out1 at the end of a slew, out1 rises by its current times RZ at once, which brakes M35. At L 21 (4.8 kOhm, zero on the pole at vlead) 67.7 deg at ff_cold} 4530 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4050 -250 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4030 -250 0 0 {name=p511 lab=pdb_a}
 C {lab_pin.sym} 4070 -250 0 0 {name=p512 lab=vdda}
 C {lab_pin.sym} 4070 -280 0 0 {name=p513 lab=vdda}
 C {lab_pin.sym} 4070 -220 0 0 {name=p514 lab=out1}
 T {pd clamp} 4010 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 300 0 0 {name=M38 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4280 300 0 0 {name=p624 lab=pd_a}
+C {lab_pin.sym} 4320 270 0 0 {name=p625 lab=cb}
+C {lab_pin.sym} 4320 300 0 0 {name=p626 lab=vdda}
+C {lab_pin.sym} 4320 330 0 0 {name=p627 lab=vlead}
+T {Miller switch: joins C2 to vlead while powered, parts them in power-down, so that C2 holds 0 V there (cb and cz both at vdda) against the vdda it held with its plate on vlead; at the operating point it holds out1 - vlead, -0.62 to +0.13 V over the corners, so at wake the first stage moves about 1 pC, not 4.5 pC, before vlead settles (note "vlead not settled at the first release"). Gate at vssa while powered: vsg = vlead, 3.2-4.1 kOhm in series with RZ. L 0.35: at L 0.15 it leaked 146 nA from cb to the clamped vlead in power-down at ff_hot (pd bench)} 4260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 600 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4280 600 0 0 {name=p628 lab=pdb_a}
+C {lab_pin.sym} 4320 570 0 0 {name=p629 lab=vdda}
+C {lab_pin.sym} 4320 600 0 0 {name=p630 lab=vdda}
+C {lab_pin.sym} 4320 630 0 0 {name=p631 lab=cb}
+T {pd clamp: C2's bottom plate to vdda, as out1 and cz are} 4260 660 0 0 0.2 0.2 {}

@@ -41,6 +41,7 @@ The same five-corner run reads lead_pm_deg 43.9 deg at tt (3.46 MHz), 30.3 at ss
 
 Fix, in three tries on the bias cell. (1) At 492f870 a single-stage amplifier with its dominant pole on vlead met the margin (67 deg and more) and settled within 1.7 mV at release, but its loop gain of 26-38 dB left 1-5 mV of static error in the switches' gate drive, which at 0.1 dB per mV sank the slow corners' last lobe at 1.8 V; it was reverted. (2) Two stages kept for the loop gain (55-64 dB), the pair degenerated on a split tail, a nulling resistor and 4 pF of Miller capacitance: 66-78 deg, but slew-limited, vlead stood at 0.93 of its 1.42 V when I6 was released. (3) At 4b55810, 2 pF of Miller capacitance in two 22.6 um plates with the bottom plate on vlead: 63.6-78.6 deg at the five corners (stab bench, lead_pm), and the slew finishes in the precharge, but the stage overshoots (note "vlead not settled at the first release").
 After the lead change of 7dc1bfd (note "The last lobe over the supply range") the pair's wider M23 and the larger replica drop raised the loop's gain: the whole run of 7dc1bfd read lead_pm 52.7 deg at ff_cold and 55.4 at ff_hot. The degeneration went from 70 to 160 um (984f64c): `signoff sim signoff/cascodeladder.toml stab --corner ff_cold,ff_hot,tt` on that netlist reads 67.7, 69.3 and 73.6 deg.
+The wake fix (note "vlead not settled at the first release") then made C2 1.5 pF and RZ 55 um with a switch M38 in series: lead_pm 76.3-95.6 deg at the five corners.
 
 ## Startup bench's operating point only through the transient fallback (design review R18)
 
@@ -117,6 +118,24 @@ Fixed at 492f870 and kept since: the tail split in two 10 uA halves of W 60 agai
 
 ## vlead not settled at the first release
 
-The tran bench prints lead_err_mv since 984f64c: vlead at I6's release, 0.5 us after pd falls, less its value at 4.5-5 us. `signoff sim signoff/cascodeladder.toml tran --corner C --samples 0` reads 110.3 mV at tt, 140.9 at ss_cold and 110.2 at ff_hot; a copy of the tt deck with vlead written out shows the rail rising from 0.24 us, overshooting to 1.57 V at 0.55 us, 1.42 V at I1's release (0.95 us) and within 1 mV of its final 1.404 V by 1.2 us.
-The amplifier slews from 0 V (the power-down clamp holds vlead at vssa): while vlead is below the replica's threshold the replica is off, M18 pulls xa to the top, the first stage is steered hard and the Miller capacitor winds up; the overshoot is its recovery.
-The wake row is met (1.40-1.49 us) because the tone settles after the rail does, but the lead is wrong for the first 0.5 us after release. Not fixed: the precharge count (8 cycles) cannot grow by the 0.5 us needed without taking wake to about 2 us, so the fix belongs to the amplifier (a clamp on xa during the slew, or a slew-rate start that does not wind up the Miller capacitor). The row lead_settle (5 mV, about 0.6 dB of the last lobe) stays in signoff/pending.
+The tran bench prints lead_err_mv since 984f64c: vlead at I6's release, 0.5 us after pd falls, less its value at 4.5-5 us. `signoff sim signoff/cascodeladder.toml tran --corner C --samples 0` read 110.3 mV at tt, 140.9 at ss_cold and 110.2 at ff_hot; a copy of the tt deck with vlead written out showed the rail rising from 0.24 us, overshooting to 1.57 V at 0.55 us, 1.42 V at I1's release (0.95 us) and within 1 mV of its final 1.404 V by 1.2 us.
+The wake row was met (1.40-1.49 us) because the tone settles after the rail does, but the lead was wrong for the first 0.5 us after release; the precharge count (8 cycles) could not grow by the 0.5 us needed without taking wake to about 2 us, so the fix belonged to the amplifier.
+
+A scratch wake bench (the filter with every integrator held shorted, pd falling at 0.2 us, vlead, xa, xb, out1 and the tails written out; not kept) read 145 mV at ss_cold and showed where the time went.
+In power-down M37 held out1 at vdda and M32 held vlead at vssa, so the Miller capacitor held vdda across it, while at the operating point it holds out1 - vlead, -0.62 V at ss_cold to +0.13 V at ff_hot. The first stage had to move that charge, 2 pF x 2.2 V = 4.5 pC at ss_cold, with its 20 uA: out1 first slewed down for 0.2 us, then vlead slewed 1.3 V in 0.16 us with out1 85 mV under its operating point (M35 carried the slew current).
+xa, pulled to the top by M18 while the replica was off, came down only once vlead stood above its target: the replica's saturated current at the target is only about 1.3 times M18's 2.5 uA. Above its target the replica cannot show the pair more than Vos + 3.7 mV (xa cannot fall below yb), so the degenerated first stage pulled out1 back up with about 1 uA: vlead peaked at 1.56 V and came down at 0.14 V/us.
+
+Attempts, on the scratch bench at ss_cold unless named; "ideal" parts are behavioural sources in a scratch copy of the bias netlist, not kept:
+1. out1 held at its operating point (0.79 V, ideal) in power-down: 125 mV. The slew began 0.1 us earlier and overshot as far.
+2. xa clamped at xb + 0.06 to 0.4 V (an ideal one-way conductance): -868 to +113 mV. A clamp low enough to stop the overshoot starved the first stage, which still had to bring out1 down from vdda.
+3. Both, with td also held at its operating point: 6.8 mV with the clamp at xb + 0.35 V, 10.1 mV at 0.3 V; no real clamp tracks xb + 0.35 V over the corners without leaking at the operating point, and no reference for out1 draws nothing in power-down.
+4. A larger nulling resistor alone, RZ 42 and 63 um: 97 and 18 mV, the second ringing at about 25 MHz after the slew; the scratch loop bench (the stab bench's vlead break alone, codes 0, 8 and 15) read lead_pm up at every corner, 88.5 deg at ss_cold for 42 um against 78.3. When the first stage lets go of out1 at the end of the slew, out1 rises by that current times RZ within RZ times its own capacitance, which brakes M35.
+5. C2's bottom plate on a node of its own, cb, joined to vlead by a pfet switch M38 (gate pd_a) and held at vdda in power-down by M39, so that C2 holds 0 V there, with RZ 42 um: -2.0 to +0.8 mV at the five corners, and the tran bench on a scratch copy of signoff/cascodeladder.toml (schematic OTA) -2.11 mV at ss_hot and +0.59 at ff_hot. At wake vlead comes up with out1 at M35's pace and the first stage moves at most 2 pF x 0.62 V. M38 at L 0.15 leaked 146 nA from cb into the clamped vlead in power-down at ff_hot (pd bench, 0.173 against 0.028 uA); at L 0.35 it leaks nothing measurable (0.0276 uA).
+6. Kept: attempt 5 with C2 1.5 pF (two 19.6 um plates, the crossing a third higher, so that vlead follows vcmr while the OTAs' common mode still settles at wake: ss_hot's -2.0 mV was that lag), RZ 55 um (about 12.7 kOhm, with M38's 3.2-4.1 kOhm about 16.5 kOhm against 1/gm35 of 3.7-4.9 kOhm: a left-half-plane zero near 8.5 MHz) and M38 W 4 L 0.35.
+
+With it (the netlist of this note's commit):
+- `signoff sim signoff/cascodeladder.toml tran --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0` reads lead_err_mv -0.145 (tt), -0.491 (ss_cold), -1.455 (ss_hot), -0.025 (ff_cold) and +0.016 mV (ff_hot); wake 1.38-1.41 us, power 14.69-21.90 mW.
+- `signoff sim signoff/cascodeladder.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 0` reads lead_pm_deg 84.9 (tt), 95.6 (ss_cold), 90.2 (ss_hot), 77.6 (ff_cold) and 76.3 deg (ff_hot), crossings 2.3-4.7 MHz; with `--corner ss_cold --at vdd=1.98` 94.7 deg. The scratch loop bench (codes 0, 8 and 15) on the previous bias cell read 73.6, 78.3, 78.1, 67.7 and 69.3 deg at the same five corners and 79.0 deg at ss_cold with 1.98 V.
+- vlead's static value does not move, as no device carries a DC current it did not carry before: the operating point on the scratch loop bench with signoff/cascodeladder.toml's cells (the drawn OTA) reads vlead 1.404674, 1.412370, 1.332188, 1.486416 and 1.387081 V at tt, ss_cold, ss_hot, ff_cold and ff_hot before and after, within 0.7 uV (M39's leakage into cb at ff_hot), and 1.581806 V at ss_cold with 1.98 V; the analog supply current at the operating point is the same to 1 nA.
+- `signoff sim signoff/cascodeladder.toml ac --samples 0`, one command a point (the five corners at their own vdda, ss_cold at 1.98 V, ff_hot at 1.62 V, ss_hot at 27 C and 1.98 V, ff_hot at 27 C and 1.62 V): edge 9.81-10.25 MHz, atten20 53.95-56.68 dB, every point met; ff_hot at 1.62 V reads ripple 1.580 dB and at 27 C 1.516 dB (stretch rows), the same as before the change (1.580 and 1.516 dB, the same commands on the previous bias cell).
+- headroom 58.89 mV at ss_cold; pd 0.0303 uA at ff_hot (0.0303 before); startup cm_err_mv 1.09-14.1 mV at the five corners.

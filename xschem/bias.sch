@@ -140,37 +140,37 @@ C {lab_pin.sym} 2000 430 0 0 {name=p89 lab=vssa}
 T {vcm decoupling 1.6 pF: 2 pF settles in 450 ns at high R and C} 2030 400 0 0 0.2 0.2 {}
 
 T {vlead: gate rail of the integrator switches} 2300 -200 0 0 0.3 0.3 {}
-T {The amplifier sets vlead so that the replica, one switch unit with its channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 2.5 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I. Vos rises with temperature (24.5 to 31.4 mV from -40 to 85 C), as the OTAs' 1/gm does (kT/q over their bias current), though less than in proportion, so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
+T {The amplifier sets vlead so that the replica, eight switch units in parallel with their channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 20 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I for the eight, eight times that for one unit. Eight units, their current sources at L 4 and the load pair at L 4 take the sigma of vlead under mismatch from 6.1 to 2.9 mV (ff_cold, 8 seeds, docs/failures.md): one unit's threshold alone was 8.3 mV. Vos rises with temperature (24.5 to 31.4 mV from -40 to 85 C), as the OTAs' 1/gm does (kT/q over their bias current), though less than in proportion, so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M16 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=p301 lab=ibias}
 C {lab_pin.sym} 2320 200 0 0 {name=p302 lab=vssa}
 C {lab_pin.sym} 2320 170 0 0 {name=p303 lab=pg}
 C {lab_pin.sym} 2320 230 0 0 {name=p304 lab=vssa}
 T {copy of the input diode, 20 uA} 2260 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2550 0 0 0 {name=M17 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 0 0 0 {name=M17 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 0 0 0 {name=p305 lab=pg}
 C {lab_pin.sym} 2570 0 0 0 {name=p306 lab=vdda}
 C {lab_pin.sym} 2570 -30 0 0 {name=p307 lab=vdda}
 C {lab_pin.sym} 2570 30 0 0 {name=p308 lab=pg}
-T {pfet diode, 20 uA, 8 units of 1/1} 2510 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet diode, 20 uA, 8 units of 4/4: L 4 for matching} 2510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M18 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=p309 lab=pg}
 C {lab_pin.sym} 2820 0 0 0 {name=p310 lab=vdda}
 C {lab_pin.sym} 2820 -30 0 0 {name=p311 lab=vdda}
 C {lab_pin.sym} 2820 30 0 0 {name=p312 lab=xa}
-T {2.5 uA into the replica, one unit} 2760 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3050 0 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {20 uA into the replica, 8 units} 2760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3050 0 0 0 {name=M19 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3030 0 0 0 {name=p313 lab=pg}
 C {lab_pin.sym} 3070 0 0 0 {name=p314 lab=vdda}
 C {lab_pin.sym} 3070 -30 0 0 {name=p315 lab=vdda}
 C {lab_pin.sym} 3070 30 0 0 {name=p316 lab=xb}
-T {2.5 uA into the resistor, one unit} 3010 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M20 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {20 uA into the resistor, 8 units} 3010 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M20 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 0 0 0 {name=p317 lab=pg}
 C {lab_pin.sym} 3320 0 0 0 {name=p318 lab=vdda}
 C {lab_pin.sym} 3320 -30 0 0 {name=p319 lab=vdda}
 C {lab_pin.sym} 3320 30 0 0 {name=p320 lab=td}
-T {20 uA, amplifier tail, 8 units} 3260 60 0 0 0.2 0.2 {}
+T {20 uA, amplifier tail, 8 units of 4/4} 3260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=M21 L=1 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 200 0 0 {name=p321 lab=td}
 C {lab_pin.sym} 3320 200 0 0 {name=p322 lab=vssa}
@@ -205,40 +205,40 @@ C {lab_pin.sym} 3820 200 0 0 {name=p334 lab=vssa}
 C {lab_pin.sym} 3820 170 0 0 {name=p335 lab=out1}
 C {lab_pin.sym} 3820 230 0 0 {name=p336 lab=tail_b}
 T {lvt pair} 3760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=4 W=32 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 0 0 0 {name=p337 lab=ld}
 C {lab_pin.sym} 3570 0 0 0 {name=p338 lab=vdda}
 C {lab_pin.sym} 3570 -30 0 0 {name=p339 lab=vdda}
 C {lab_pin.sym} 3570 30 0 0 {name=p340 lab=ld}
-T {load diode} 3510 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load diode, W/L 8 as M35's units, L 4 for matching: its mismatch reaches the input through the degenerated pair's low gm} 3510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=4 W=32 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 0 0 0 {name=p341 lab=ld}
 C {lab_pin.sym} 3820 0 0 0 {name=p342 lab=vdda}
 C {lab_pin.sym} 3820 -30 0 0 {name=p343 lab=vdda}
 C {lab_pin.sym} 3820 30 0 0 {name=p344 lab=out1}
-T {load} 3760 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M27 L=0.15 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {load, as M25} 3760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 200 0 0 {name=M27 L=0.15 W=2.9 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 200 0 0 {name=p345 lab=replica_gate}
 C {lab_pin.sym} 2820 200 0 0 {name=p346 lab=vssa}
 C {lab_pin.sym} 2820 170 0 0 {name=p347 lab=xa}
 C {lab_pin.sym} 2820 230 0 0 {name=p348 lab=yb}
-T {replica: one switch unit, triode at about 32 mV; its gate is a pin of its own, joined to vlead one level up through the stab bench's probe} 2760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3050 200 0 0 {name=R1R W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+T {replica: eight switch units (mult 8), triode at about 32 mV; its gate is a pin of its own, joined to vlead one level up through the stab bench's probe} 2760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 200 0 0 {name=R1R W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 3050 170 0 0 {name=p349 lab=xb}
 C {lab_pin.sym} 3050 230 0 0 {name=p350 lab=vcmr}
 C {lab_pin.sym} 3030 200 0 0 {name=p351 lab=vssa}
-T {half of R, set on the ac bench at the five corners} 3080 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3050 400 0 0 {name=R2R W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+T {half of R, set on the ac bench at the five corners; eight in parallel, one per replica unit} 3080 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 400 0 0 {name=R2R W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 3050 370 0 0 {name=p352 lab=vcmr}
 C {lab_pin.sym} 3050 430 0 0 {name=p353 lab=yb}
 C {lab_pin.sym} 3030 400 0 0 {name=p354 lab=vssa}
-T {other half} 3080 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=M28 L=3 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {other half, eight in parallel} 3080 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=M28 L=3 W=1.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 400 0 0 {name=p355 lab=nd}
 C {lab_pin.sym} 2820 400 0 0 {name=p356 lab=vssa}
 C {lab_pin.sym} 2820 370 0 0 {name=p357 lab=yb}
 C {lab_pin.sym} 2820 430 0 0 {name=p358 lab=vssa}
-T {two units of M34: sinks both 2.5 uA, so the vcm tap carries no net current} 2760 460 0 0 0.2 0.2 {}
+T {16 units against M34's 8: sinks 40 uA, M18's and M19's 20 uA each, so the vcm tap carries no net current} 2760 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2550 -250 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 -250 0 0 {name=p359 lab=pdb_a}
 C {lab_pin.sym} 2570 -250 0 0 {name=p360 lab=vdda}
@@ -264,18 +264,18 @@ C {lab_pin.sym} 3820 570 0 0 {name=p373 lab=vlead}
 C {lab_pin.sym} 3820 630 0 0 {name=p374 lab=vssa}
 T {pd clamp: vlead to vssa opens every switch} 3760 660 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2550 400 0 0 {name=M33 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 400 0 0 {name=M33 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 400 0 0 {name=p400 lab=pg}
 C {lab_pin.sym} 2570 400 0 0 {name=p401 lab=vdda}
 C {lab_pin.sym} 2570 370 0 0 {name=p402 lab=vdda}
 C {lab_pin.sym} 2570 430 0 0 {name=p403 lab=nd}
-T {2.5 uA, one unit} 2510 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 600 0 0 {name=M34 L=3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {20 uA, 8 units of 4/4} 2510 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 600 0 0 {name=M34 L=3 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 600 0 0 {name=p404 lab=nd}
 C {lab_pin.sym} 2570 600 0 0 {name=p405 lab=vssa}
 C {lab_pin.sym} 2570 570 0 0 {name=p406 lab=nd}
 C {lab_pin.sym} 2570 630 0 0 {name=p407 lab=vssa}
-T {sink diode, one unit} 2510 660 0 0 0.2 0.2 {}
+T {sink diode, 8 units} 2510 660 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4050 0 0 0 {name=M35 L=2 W=16 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4030 0 0 0 {name=p501 lab=out1}

@@ -82,7 +82,7 @@ The whole run of 4725349 (`signoff run signoff/cascodeladder.toml`, the drawn OT
 Scratch variants of the bias netlist (not kept as files) were run with `signoff sim ... ac --corner ff_cold --samples 8 -j 2`, and an operating-point deck for the sigma of vlead:
 1. The replica as eight units in parallel (eight times its current, R1R and R2R eight in parallel, so that the vcm sense carries no net current), its current sources M17-M20 and M33 at W 4 L 4, M34 eight units: sigma of vlead 6.1 to 4.5 mV (8 seeds at ff_cold). Edges of seeds 1-6 at ff_cold: 10.258, 10.352, 10.011, 10.393, 10.270 and 10.291 MHz, two outside (seeds 2 and 4; the drawn OTA's whole run read 10.308, 10.311, 10.097 and 10.407 for seeds 1-4).
    A first try that scaled M18 and the replica but not M19 and R1R put 17.5 uA into the vcm sense and moved vlead 78 mV.
-2. Attempt 1 with the amplifier's load pair M25/M26 at W 32 L 4 (the same W/L, four times the area): its mismatch reaches the input through the degenerated pair's low gm. Sigma of vlead 2.9 mV, of the amplifier's input (xa - xb) 5.4 to 3.4 mV. Edges of seeds 1-7: 10.221, 10.300, 10.179, 10.358, 10.281, 10.289 and 10.258 MHz, one outside (seed 4). Kept in xschem/bias.sch.
+2. Attempt 1 with the amplifier's load pair M25/M26 at W 32 L 4 (the same W/L, four times the area): its mismatch reaches the input through the degenerated pair's low gm. Sigma of vlead 2.9 mV, of the amplifier's input (xa - xb) 5.4 to 3.4 mV. Edges of seeds 1-7: 10.221, 10.300, 10.179, 10.358, 10.281, 10.289 and 10.258 MHz, one outside (seed 4). Not kept: with the wake fix of the note "vlead not settled at the first release" the larger load pair's slower mirror left vlead 123 mV (ss_cold) and 211 mV (tt) off its settled value at I6's release (scratch wake bench, every integrator held shorted), against -1.3 and +1.1 mV without it. Attempt 1 is kept in xschem/bias.sch.
 
 The trim law's room, an analysis with no change made (`tclsh design/trim_fit.tcl -runs` on the five tables of that run): the three margins are 0.62% (code 1000 at typical, 9.56 MHz against 9.5), 0.47% (code 15 at ff_cold) and 0.29% (the worst half-step, ss_hot codes 1-2, 2.71% against 3%).
 With code 1000 held by the edge_code8 row, code 15's capacitance is C(8) + 7u, and the unit u is held by the slowest dies' half-step, which depends on u over their own capacitance alone. Spending both other margins on the fast end gains at most about 0.8%; a bit 2 of 4u + e (steps of u + e at codes 3-4 and 11-12, where the dies' capacitance is 10% larger) about 0.6% more.

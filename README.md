@@ -17,41 +17,39 @@ Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet 
 
 ## Results
 
-Every figure below is on the schematic (leaf cells netlisted from xschem, estimated wire loads), from the clean-clone run of `.ci/run` at 71b5d7b (`signoff run signoff/cascodeladder.toml`; build/signoff/cascodeladder/report.json holds them). None is from the model or from the drawn OTA in the filter: the drawn OTA is simulated alone by signoff/ota.toml (docs/ota_layout.md), and putting it into the six integrators is still open.
+Every figure below is from the filter with the **drawn OTA, extracted** (Magic, fingers merged, every parasitic capacitor kept) in all six integrators; intcap, bias, lvlshift and bitdrive are **schematics** (netlisted from xschem, with estimated loads for the banks and the wiring between cells). The figures are those of the whole run at 4725349 (`signoff run signoff/cascodeladder.toml`, build/signoff/cascodeladder/report.json), except the vlead rows, which come from `signoff sim signoff/cascodeladder.toml tran|stab --corner ... --samples 0` at 674fcca after the bias cell's wake fix (a4a6162) and its replica of eight units. Only SIGNOFF PASS is signed off; this state is SIGNOFF OPEN.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| edge (after trim) | 9.7 to 10.3 MHz | 9.88 to 10.21 | five corners (10.21 at ff_cold) | met |
-| edge_code8 | 9.5 to 10.5 MHz | 9.51 | tt | met |
-| atten20 | at least 45 dB | 53.9 | ff_cold, worst | met |
-| noise | at most 450 uVrms | 386.3 | ss_hot | met |
-| noise_300k | quoted | 334.5 | tt | quoted |
-| psrr | at least 40 dB | 51.5 | ss_hot seed 5, worst of 8 seeds at 5 corners | met |
-| wake | at most 2 us | 1.49 | ss_cold | met |
-| pd_current | at most 1 uA | 0.028 | ff_hot, vddd 1.62 and 1.98 | met |
-| power | at most 25 mW | 18.2 | tt | met |
-| func_tt | -0.5 to 0.5 dB | 0.19 | tt | met |
-| func | -0.5 to 0.5 dB | 0.20 | ss_hot, worst | met |
-| stab_dm | at least 60 deg | 74.5 | ff_hot, worst of every unity crossing | met |
-| stab_cm | at least 45 deg | 54.2 | ff_hot, cmo-cmi break | met |
-| startup | at most 50 mV | 14.2 | ss_cold, worst start | met |
-| headroom | at least 0 mV | 58.8 | ss_cold | met |
-| ripple (stretch) | at most 1.5 dB | 1.09 | ss_cold, worst | met |
-| edge_slow_room (project row) | 9.7 to 10.3 MHz | 9.79 | slow, 1.62 V, 27 C | met |
-| lead_pm (project row) | at least 60 deg | 67.7 | vlead loop, ff_cold | met |
-| lead_pm_slow_high_vdd (project row) | at least 60 deg | 79.0 | slow, -40 C, 1.98 V | met |
-| trim_step (project row) | at most 3% | 2.70 | ss_hot | met |
-| edge / atten20 at slow, -40 C, 1.98 V (project rows) | 9.7 to 10.3 MHz / 45 dB | 10.01 / 54.7 | | met |
-| edge / atten20 at fast, 85 C, 1.62 V (project rows) | 9.7 to 10.3 MHz / 45 dB | 9.91 / 56.2 | | met |
-| ripple at those two crossings (stretch) | at most 1.5 dB | 1.22 / 1.18 | | met |
-| edge at slow, 27 C, 1.98 V and fast, 27 C, 1.62 V (project rows) | 9.7 to 10.3 MHz | 10.26 / 9.95 | | met |
-| headroom_mismatch (project row) | at least 0 mV | 34.9 | ss_cold seed 3 | met |
-| edge_mismatch (project row) | 9.7 to 10.3 MHz | 9.80 to 10.38 | ff_cold seed 4 at 10.38 (2 of 16 outside) | missed |
-| offset (project row) | within 10 mV, 3 sigma | -17.0 / +15.4 | tt, 8 seeds | missed |
-| lead_settle (project row) | within 5 mV | 108 to 141 | vlead at I6's release, ss_cold worst | missed |
+| edge (after trim) | 9.7 to 10.3 MHz | 9.93 to 10.25 | five corners (10.25 at ff_cold) | met |
+| edge_code8 | 9.5 to 10.5 MHz | 9.56 | tt | met |
+| atten20 | at least 45 dB | 53.95 | ff_cold, worst | met |
+| noise | at most 450 uVrms | 394.1 | ss_hot | met |
+| psrr | at least 40 dB | 53.4 | ss_hot seed 2, worst of 8 seeds at 5 corners | met |
+| wake | at most 2 us | 1.54 (4725349); 1.38 to 1.41 (674fcca) | ss_cold | met |
+| pd_current | at most 1 uA | 0.030 | ff_hot | met |
+| power | at most 25 mW | 18.25 | tt | met |
+| func_tt / func | -0.5 to 0.5 dB | 0.19 / 0.20 | tt / ss_hot | met |
+| stab_dm | at least 60 deg | 67.3 | ff_hot | met |
+| stab_cm | at least 45 deg | 49.3 | ff_hot | met |
+| startup | at most 50 mV | 14.1 | ss_cold | met |
+| headroom | at least 0 mV | 58.9 | ss_cold | met |
+| ripple (stretch) | at most 1.5 dB | 1.44 | ss_hot, worst | met |
+| edge_slow_room (project) | 9.7 to 10.3 MHz | 9.85 | slow, 1.62 V, 27 C | met |
+| lead_pm (project) | at least 60 deg | 78.2 (674fcca) | ff_hot; 80.3 at ff_cold, 97.9 at ss_cold (tt, ss_hot not rerun) | met |
+| lead_pm_slow_high_vdd (project) | at least 60 deg | 97.0 (674fcca) | slow, -40 C, 1.98 V | met |
+| lead_settle (project) | within 5 mV | -1.68 to +1.03 (674fcca) | vlead at I6's release, five corners | met |
+| trim_step (project) | at most 3% | 2.71 | ss_hot | met |
+| edge / atten20 at slow, -40 C, 1.98 V (project) | 9.7 to 10.3 MHz / 45 dB | 10.10 / 54.8 | | met |
+| edge / atten20 at fast, 85 C, 1.62 V (project) | 9.7 to 10.3 MHz / 45 dB | 9.96 / 56.2 | | met |
+| ripple at those two crossings (stretch) | at most 1.5 dB | 1.08 / 1.58 | | missed at fast, 1.62 V (stretch) |
+| edge at slow, 27 C, 1.98 V and fast, 27 C, 1.62 V (project) | 9.7 to 10.3 MHz | 9.81 / 9.99 | | met |
+| headroom_mismatch (project) | at least 0 mV | 43.1 | ss_cold seed 4 | met |
+| edge_mismatch (project) | 9.7 to 10.3 MHz | 9.86 to 10.41 | 3 of 16 outside, all ff_cold at code 15 | missed |
+| offset (project) | within 10 mV, 3 sigma | -29.4 / +25.0 | tt, 8 seeds | missed |
 | model_edge, im3, seq_* | | | | not built yet |
 
-The selected codes are 7 at tt, 2 at ss_cold, 1 at ss_hot, 15 at ff_cold and 14 at ff_hot; the ac bench prints every code's edge and last lobe at each corner.
+The drawn OTA alone (signoff/ota.toml): DRC 0, LVS match, ota_pm met at the five corners.
 
 What is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
 

@@ -17,7 +17,7 @@ The plan was reviewed before any circuit existed. Each finding below names the t
 | R11 | A model without each integrator's phase misses the edge | high | Per-integrator tau and phase from block runs | model bench | Not built yet (listed) |
 | R12 | The lead's own pole costs loop phase; the OTA needs margin before the lead | high | OTA sized for more than 72 deg before the lead | stab bench at the selected code, codes 0 and 15 printed beside it | stab_dm 74.5 deg worst (ff_hot), met, with the corrected method of R13 |
 | R15 | The MIM bottom plates sat on the switch side of intcap, which reaches the summing node, while the wire-load estimate put them on the output | medium | Bottom plate (second terminal) on the OTA output in every bank branch; the bias cell's Miller capacitor with its bottom plate on vlead, the driven node, in two 22.6 um plates | netlist read: every cap_mim_m3_1 in build/xschem/intcap.spice has out as its second terminal, and XC2 in build/xschem/bias.spice has vlead | Done in both cells (4b55810 for the bias cell) |
-| R16 | The trim law is squeezed three ways, and its slow-end half-step (3.26%) lets a die between two codes miss 3% | high | Law fitted by design/trim_fit.tcl from the five trim tables (C(0) = 0.710 Cref, unit 0.0421 Cref, fixed part in two plates); the fit finds the spread in the poly resistors and MIM corners, and the offset that the OTAs' finite wt adds is the same at ss_hot and ff_cold (0.026 Cref) | tests/trim_fit.test (exact K/(C + a) tables), `make trimfit` (docs/trim_fit.md), project row trim_step at five corners | Margins 0.30% each at dbe92f0; trim_step 2.70% worst, met at five corners; under mismatch the last lobe moves the edge by about 1%, more than the margins (docs/failures.md) |
+| R16 | The trim law is squeezed three ways, and its slow-end half-step (3.26%) lets a die between two codes miss 3% | high | Law fitted by design/trim_fit.tcl from the five trim tables (C(0) = 0.710 Cref, unit 0.0421 Cref, fixed part in two plates); the fit finds the spread in the poly resistors and MIM corners, and the offset that the OTAs' finite wt adds is the same at ss_hot and ff_cold (0.026 Cref) | tests/trim_fit.test (exact K/(C + a) tables), `make trimfit` (docs/trim_fit.md), project row trim_step at five corners | Margins 0.30% each at dbe92f0. Refit on the extracted OTA (docs/trim_fit.md, from the whole run of 4725349): the bank's law keeps 0.62 / 0.47 / 0.29%, the best refit would gain 0.05%, so the bank was not changed; trim_step 2.71% worst, met. Under mismatch the edge at ff_cold leaves the range at code 15 (edge_mismatch, pending; the law's room in docs/failures.md) |
 | S1 | A slow die at room temperature lies between the trim law's corner points | medium | Fit the law for the worst target over the whole range, not the five corners | Row edge_slow_room of signoff/cascodeladder.toml (slow, 1.62 V, 27 C) | 9.79 MHz, met; the law was re-fitted under R16 from the five corners' tables |
 
 S1 comes from a second review of the plan. Nothing was simulated in either review; the statuses above come from the clean-clone run of `.ci/run` at 71b5d7b (schematic filter) unless a row names another run.
@@ -27,9 +27,9 @@ S1 comes from a second review of the plan. Nothing was simulated in either revie
 | id | failing case | fix | test or run | status |
 |---|---|---|---|---|
 | R13 | The stab bench's current ratio had the wrong sign (margins 20-40 deg high), it read only the first unity fall, and the cmo-cmi break leaves the ladder's CM path closed | Ti = -half/(1 + half); least margin over every unity crossing; a second CM break at the OTA outputs, both probes in phase | tests/margin.test (known-answer loops with finite source and load impedance, both probe orientations, against the ideal break); stab bench at five corners | Test passes (10 of 10); stab_dm 74.5 deg, stab_cm 54.2 deg worst (ff_hot), met (.ci/run at 71b5d7b). The OTA's CM sense sits on the driver's side of the output break, so that break opens the ladder's path only (its loop gain peaks at -19 to -24 dB) |
-| R14 | The vlead replica loop has no stability bench (30-46 deg in band) | Two-stage amplifier kept for its 55-64 dB of loop gain, pair degenerated on a split tail (160 um of res_high_po), nulling resistor, 2 pF Miller capacitor on vlead; three tries in docs/failures.md | stab bench: lead_pm_deg broken at the bias cell's replica_gate pin; project rows lead_pm and lead_pm_slow_high_vdd, at least 60 deg; tran bench: lead_err_mv at the first release, project row lead_settle | lead_pm 67.7 deg (ff_cold) and 79.0 deg at slow, -40 C, 1.98 V, met (.ci/run at 71b5d7b). Settling at wake not met: vlead stands 108-141 mV above its final value when I6 is released (lead_settle, pending; docs/failures.md) |
+| R14 | The vlead replica loop has no stability bench (30-46 deg in band) | Two-stage amplifier kept for its 55-64 dB of loop gain, pair degenerated on a split tail (160 um of res_high_po), nulling resistor, 2 pF Miller capacitor on vlead; three tries in docs/failures.md | stab bench: lead_pm_deg broken at the bias cell's replica_gate pin; project rows lead_pm and lead_pm_slow_high_vdd, at least 60 deg; tran bench: lead_err_mv at the first release, project row lead_settle | lead_pm 78.2 deg (ff_hot), 80.3 (ff_cold), 97.9 (ss_cold), 97.0 at slow, -40 C, 1.98 V; lead_settle -1.68 to +1.03 mV at the five corners, met, after the Miller capacitor was put behind a switch held at vdda in power-down (a4a6162; `signoff sim ... tran|stab --samples 0` at 674fcca; six attempts in docs/failures.md) |
 | R17 | Headroom 15 mV at ss_cold, at the vlead amplifier's tail | Tail in two 10 uA halves of W 60 against the W 120 diode; lvt pair L 2 (W 40 each, M23 W 72 since R19) | headroom bench at five corners; project row headroom_mismatch (8 seeds at ss_cold) | 58.8 mV at ss_cold and 34.9 mV at the worst seed, met (.ci/run at 71b5d7b) |
 | R18 | The startup bench's operating point came through ngspice's transient fallback | Every case from 0 V on every node with the supplies ramped (uic); outputs held at a rail by switches until release | startup bench at five corners | No fallback note; cm_err_mv 14.3 mV worst (ss_cold), met |
 | R19 | The lead followed only the poly resistors: slow at -40 C with 1.98 V sank the last lobe (atten20 40.9 dB), fast at 85 C with 1.62 V peaked it (ripple 3.15 dB); the ac bench's last peak read the first ripple peak | The replica centred on the OTAs' sensed output common mode (vcmr), most of its reference the vlead pair's built-in offset, which rises with temperature as the OTAs' 1/gm does; the last lobe measured by benches/lobe.inc | ac bench at five corners and project rows atten20, edge and ripple (stretch) at both supply crossings, and edge at both room-temperature crossings | Met: edge 9.88-10.21 MHz at the corners, 10.01 and 9.91 MHz at the supply crossings, 10.26 and 9.95 MHz at the room-temperature crossings, ripple at most 1.22 dB everywhere (.ci/run at 71b5d7b); attempts in docs/failures.md |
 
-The statuses of R13-R19 come from the clean-clone run of `.ci/run` at 71b5d7b (`signoff run signoff/cascodeladder.toml`, on the schematic filter), except where a row names another run. R15 and R16 stand in the first table.
+The statuses of R13, R15, R17-R19 come from the clean-clone run of `.ci/run` at 71b5d7b (`signoff run signoff/cascodeladder.toml`, on the schematic filter), except where a row names another run; with the drawn OTA in the filter the whole run of 4725349 met the same rows (README). R15 and R16 stand in the first table.

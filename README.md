@@ -17,7 +17,7 @@ Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet 
 
 ## Results
 
-Every figure below is from the filter with the **drawn OTA, extracted** (Magic, fingers merged, every parasitic capacitor kept) in all six integrators; intcap, bias, lvlshift and bitdrive are **schematics** (netlisted from xschem, with estimated loads for the banks and the wiring between cells). The figures are those of the whole run at 4725349 (`signoff run signoff/cascodeladder.toml`, build/signoff/cascodeladder/report.json), except the vlead rows, which come from `signoff sim signoff/cascodeladder.toml tran|stab --corner ... --samples 0` at 674fcca after the bias cell's wake fix (a4a6162) and its replica of eight units. Only SIGNOFF PASS is signed off; this state is SIGNOFF OPEN. The clean-clone `.ci/run` at 61428ac (3060 s) read the same rows within a few hundredths, met and missed alike: edge 9.92-10.25 MHz, psrr 50.7 dB, lead_pm 78.2 deg, lead_settle -1.68 to +1.03 mV, headroom_mismatch 29.9 mV, edge_mismatch 9.86-10.39 MHz (3 outside), offset -19.3 / +29.0 mV.
+Every figure below is from the filter with the **drawn OTA, extracted** (Magic, fingers merged, every parasitic capacitor kept) in all six integrators; intcap, bias, lvlshift and bitdrive are **schematics** (netlisted from xschem, with estimated loads for the banks and the wiring between cells). The figures are those of the whole run at 4725349 (`signoff run signoff/cascodeladder.toml`, build/signoff/cascodeladder/report.json), except the vlead rows, which come from `signoff sim signoff/cascodeladder.toml tran|stab --corner ... --samples 0` at 674fcca after the bias cell's wake fix (a4a6162) and its replica of eight units. Only SIGNOFF PASS is signed off; this state is SIGNOFF OPEN. The clean-clone `.ci/run` at 61428ac (3060 s) met and missed the same rows; its figures after the bias changes: edge 9.92-10.25 MHz, psrr 50.7 dB, lead_pm 78.2 deg, lead_settle -1.68 to +1.03 mV, headroom_mismatch 29.9 mV, edge_mismatch 9.86-10.39 MHz (3 outside), offset -19.3 / +29.0 mV.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|

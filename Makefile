@@ -75,7 +75,9 @@ typical: all
 wake-phases: all
 	signoff sim $(CONFIG) tran --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
 	  --at tone_offset=0,90,180,270 -j $$(nproc) > build/wake_phases.log 2>&1 || { tail build/wake_phases.log; exit 1; }
-	tclsh benches/wake_phases.tcl build/wake_phases.log > docs/wake_phases.md
+	tclsh benches/wake_phases.tcl build/wake_phases.log \
+	  " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches rtl signoff layout || echo ' with uncommitted changes')" > build/wake_phases.md
+	mv build/wake_phases.md docs/wake_phases.md
 
 # trim law: the ac bench's trim tables at five corners, fitted; the report is committed
 # signoff sim exits non-zero when any row misses at a corner it is not held at (edge_code8

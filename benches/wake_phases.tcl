@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # Table of the wake-up sweep (make wake-phases) from signoff sim's summary lines.
+# Usage: tclsh benches/wake_phases.tcl LOG ?LABEL?  (LABEL, e.g. " at commit abc1234", follows the make target's name)
 set handle [open [lindex $argv 0]]
 set rows {}
 foreach line [split [read $handle] "\n"] {
@@ -24,7 +25,7 @@ if {[llength $rows] != 20} {
 }
 puts "# Wake-up against the tone's phase"
 puts ""
-puts "Written by benches/wake_phases.tcl from \`make wake-phases\`, which runs the tran bench (schematic) at the five corners with the 1 MHz tone's phase at I1's release moved in steps of 90 deg. The input peaks at 90 and 270 deg; the sign-off's tran bench releases I1 at 90 deg."
+puts "Written by benches/wake_phases.tcl from \`make wake-phases\`[lindex $argv 1], which runs the tran bench of signoff/cascodeladder.toml (the OTA as its extraction names it there, the other cells schematic) at the five corners with the 1 MHz tone's phase at I1's release moved in steps of 90 deg. The input peaks at 90 and 270 deg; the sign-off's tran bench releases I1 at 90 deg."
 puts ""
 puts "| corner | code | input phase at I1's release (deg) | wake (us) | error at ready (%) |"
 puts "|---|---|---|---|---|"

@@ -7,8 +7,6 @@
 
 .include released.inc
 .save v(outp) v(outn) v(xdut.vlead)
-.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-.save v(xdut.o4p) v(xdut.o4n) v(xdut.o5p) v(xdut.o5n)
 
 .control
 set trim_out = "v(outp) - v(outn)"
@@ -53,16 +51,9 @@ print last_lobe_mhz
 let cm_rel = db(mag(v(outp) + v(outn))/2 + 1e-15) - db(v(outp) - v(outn))
 meas ac cm_dm_db max cm_rel
 
-* differential DC offset at the output, signed, and the switch gate rail
+* the switch gate rail at the selected code (the output's DC offset is the offset bench's)
 op
-let offset_mv = 1000*(v(outp) - v(outn))
 let vlead_v = v(xdut.vlead)
-print offset_mv vlead_v
-let offset_i1_mv = 1000*(v(xdut.o1p) - v(xdut.o1n))
-let offset_i2_mv = 1000*(v(xdut.o2p) - v(xdut.o2n))
-let offset_i3_mv = 1000*(v(xdut.o3p) - v(xdut.o3n))
-let offset_i4_mv = 1000*(v(xdut.o4p) - v(xdut.o4n))
-let offset_i5_mv = 1000*(v(xdut.o5p) - v(xdut.o5n))
-print offset_i1_mv offset_i2_mv offset_i3_mv offset_i4_mv offset_i5_mv
+print vlead_v
 .endc
 .end

@@ -1,7 +1,8 @@
 * offset: the differential DC output of the released filter, one mismatch sample
 * At DC the capacitor banks are open and the output is set by the OTAs' input offsets
-* through the ladder's resistors, so the bench runs at code 1000 with no trim search; the
-* ac bench's selected code moves it by less than 1 uV (ac bench, offset_mv, at tt).
+* through the ladder's resistors, so the bench runs at code 1000 with no trim search: at tt
+* the eight seeds' lowest and highest values, -14.014 and +10.605 mV, were those the ac bench
+* read at its selected code 7 in the whole run of 4725349, to the printed 1 uV.
 .include ../spice/integrator.sp
 .include ../spice/cascodeladder.sp
 .param vddd=1.8 ibias_on=1

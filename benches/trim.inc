@@ -1,4 +1,4 @@
-* trim search: sixteen AC runs, the code whose edge lies nearest 10 MHz
+* trim search: the code whose edge lies nearest 10 MHz, from sixteen AC runs or a bisection
 * The deck sets trim_out, the differential output that the search reads.
 * The edge is the last frequency where the gain falls through its DC value.
 set trim_code = -1
@@ -7,18 +7,31 @@ set trim_edge_code8 = 0
 set trim_edge_selected = 0
 set trim_step = 0
 set trim_prev_mhz = -1
-* A deck that prints no per-code table (neither trim_lobes nor trim_step_from) stops at the
-* first code whose edge lies below 10 MHz: the edge falls as the code adds capacitance, so no
-* higher code lies nearer, and the code chosen is the one the whole table gives.
-set trim_early = 1
+* A deck that prints no per-code table (neither trim_lobes nor trim_step_from) bisects: the
+* edge falls as the code adds capacitance, so the codes on either side of 10 MHz are the only
+* candidates, and halving the range from 0-16 finds them in four sweeps instead of up to
+* sixteen. The code chosen is the one the whole table gives (the nearest of the codes run).
+* A code with no edge breaks that order: the search then goes through the codes from 0 and
+* stops at the first edge below 10 MHz.
+* search modes: 0 the whole table, 1 codes from 0 up to the first edge below 10 MHz, 2 bisection
+set trim_mode = 2
 if $?trim_lobes
-  set trim_early = 0
+  set trim_mode = 0
 end
 if $?trim_step_from
-  set trim_early = 0
+  set trim_mode = 0
 end
-set trim_done = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+set trim_lo = 0
+set trim_hi = 16
+set trim_next = 0
+if $trim_mode = 2
+  set trim_next = 8
+end
+set trim_runs = 0
+while $trim_next >= 0
+  set code = $trim_next
+  let trim_runs_v = $trim_runs + 1
+  set trim_runs = "$&trim_runs_v"
   alterparam code = $code
   reset
   ac dec 100 10k 40meg
@@ -89,20 +102,48 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set trim_edge_selected = "$&trim_edge_mhz"
     end
   end
-  if $trim_early = 1
+  * the next code: the table's next, or the bisection's
+  set trim_next = -1
+  if $trim_mode = 0
+    if $code < 15
+      let trim_next_v = $code + 1
+      set trim_next = "$&trim_next_v"
+    end
+  end
+  if $trim_mode = 1
+    if $code < 15
+      let trim_next_v = $code + 1
+      set trim_next = "$&trim_next_v"
+    end
     if trim_edge > 0
       if trim_edge < 10e6
-        set trim_done = 1
+        set trim_next = -1
       end
+    end
+  end
+  if $trim_mode = 2
+    if trim_edge > 0
+      if trim_edge < 10e6
+        set trim_hi = $code
+      else
+        let trim_lo_v = $code + 1
+        set trim_lo = "$&trim_lo_v"
+      end
+      if $trim_lo < $trim_hi
+        let trim_next_v = floor(($trim_lo + $trim_hi)/2)
+        set trim_next = "$&trim_next_v"
+      end
+    else
+      echo "trim: code $code has no edge, the search goes through the codes from 0"
+      set trim_mode = 1
+      set trim_next = 0
     end
   end
 
   destroy all
-  if $trim_done = 1
-    break
-  end
 end
 echo "trim_code = $trim_code"
+echo "trim_runs = $trim_runs"
 
 * worst half-step over the codes from trim_step_from to trim_step_to, where the deck sets them
 if $?trim_step_from

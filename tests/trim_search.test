@@ -142,12 +142,28 @@ test sunk-step {the drop between codes 11 and 12 is the worst half-step from 2 t
     list [expr {abs($got - $expected) < 0.01}] [expr {$expected > 9}]
 } -result {1 1}
 
-# A deck with no per-code table stops at the first code whose edge lies below 10 MHz: the
-# same code, from codes 0 to 8 only.
-test early-code {the search that stops early chooses the whole table's code} -body {
-    set run [run_case scaled_early.sp]
-    list [dict get $run trim_code] [dict exists $run trim_edge_mhz_code8] [dict exists $run trim_edge_mhz_code9]
-} -result {7 1 0}
+# A deck with no per-code table bisects: codes 8, 4, 6 and 7 on this law, the same code as
+# the whole table's in four sweeps.
+test bisect-code {the bisection chooses the whole table's code} -body {
+    set run [run_case scaled_bisect.sp]
+    list [dict get $run trim_code] [dict get $run trim_runs] \
+        [dict exists $run trim_edge_mhz_code8] [dict exists $run trim_edge_mhz_code9]
+} -result {7 4 1 0}
+
+# A code with no edge (code 8, the first the bisection runs) sends the search through the
+# codes from 0; it skips code 8 and stops at code 9, the first edge below 10 MHz. The known
+# answer is the whole table's code with code 8 left out.
+test bisect-gap {a code with no edge: the search from code 0 chooses the table's code} -body {
+    set run [run_case gap_bisect.sp]
+    set edges [dict get $scaled_known edges]
+    set best -1
+    set miss 1e30
+    foreach code {0 1 2 3 4 5 6 7 9 10 11 12 13 14 15} {
+        set e [lindex $edges $code]
+        if {abs($e - 10) < $miss} { set miss [expr {abs($e - 10)}]; set best $code }
+    }
+    list [dict get $run trim_code] $best [dict get $run trim_runs] [dict exists $run trim_edge_mhz_code10]
+} -result {7 7 11 0}
 
 test flat-has-no-edge {no code returns to the DC gain: no code, a 100% step, no lobe} -body {
     set run [run_case flat.sp]

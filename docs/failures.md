@@ -97,6 +97,44 @@ The integrators' own outputs carry offsets of the same size (up to 9 mV at I3, I
 The diagnostic copy of seed 1 with the OTAs' mismatch switched off read 0.01 mV against 13.3 mV, so the OTAs set the whole offset, and the ladder's resistors and the bias cell add nothing measurable.
 The bound comes from the ADC that the outputs drive without a coupling capacitor (10 mV is 2% of its 0.5 V peak), so the offset must come down in the OTAs (input pair and folding sinks sized for matching).
 
+### The shares, measured on the drawn OTA
+
+With the drawn OTA in all six integrators (4725349), `signoff sim signoff/cascodeladder.toml ac --corner tt --samples 8 -j 2` read the eight seeds -14.0, 9.5, -3.4, -5.6, -2.9, -12.8, 10.6 and 0.9 mV: mean -2.2 mV, 3 sigma -29.4 to +25.0 mV (the schematic run of 71b5d7b read -17.0 to +15.4 mV on other draws).
+`tclsh design/offset_shares.tcl RUN WORK` (a script on branch offset at 1fbd058, not merged into the product: it has no known-answer test of its own) takes the nominal tt run of that command, puts a 1 ohm resistor in series with every gate of the OTA cell and reads each resistor's output noise at 1-2 Hz, where every capacitor is open: that is the DC gain from each gate of each integrator to the differential output, for all six in one .noise run (checked against operating points with 1 mV in series with MINP's gate: 2.9260 and 1.4094 at I1 and I4, equal to four digits).
+The gain times each device's threshold sigma from the kit's mismatch model (A / sqrt(W L mult); the kit models no other mismatch of these devices) gives its share:
+
+| device | sigma Vt | DC gain I1..I6 | output sigma | share |
+|---|---|---|---|---|
+| MINP, MINN (300/0.35 lvt) | 1.06 mV | 2.93 1.47 2.45 1.41 1.93 0.91 | 5.12 mV each | 59.2% |
+| MLP, MLN (20/0.5 lvt) | 3.44 mV | 0.61 0.31 0.51 0.30 0.40 0.19 | 3.48 mV each | 27.4% |
+| MSP, MSN (28/1) | 0.67 mV | 2.07 1.04 1.73 1.00 1.36 0.64 | 2.30 mV each | 12.0% |
+| MCNP, MCNN | 1.98 mV | 0.23 0.11 0.19 0.11 0.15 0.07 | 0.75 mV each | 1.2% |
+| all others | | | | under 0.2% |
+
+The sum is 9.41 mV sigma, 3 sigma 28.2 mV, against 9.07 mV from the eight seeds. Referred to one OTA's input that is 1.95 mV sigma (pair 1.50, loads 1.02, sinks 0.67 mV); the six integrators' gains add to 4.82 in power.
+The first estimate was low because the lvt pfet's matching constant is 10.9 mV um (models_global.spice), not near 5: the pair's devices read 1.06 mV each and the 20/0.5 loads 3.44 mV.
+The rest of the filter adds nothing: op-only copies of the eight sample decks with the OTAs' mismatch taken out (their mult, which the kit's models use only under the mismatch term, set to 1e12) read every seed within 0.01 mV, although the poly resistors do draw their own mismatch per instance (a divider of two 50 um res_high_po read 0.03-0.11% apart over three seeds).
+Such op-only copies reproduce the ac bench's offset_mv to the digit (all eight seeds of both runs named here), so they served to read variants before the bench.
+
+The row needs 3 sigma within 10 mV, so about 3.2 mV sigma: 2.9 times less than the measured 9.41 mV, 0.66 mV per OTA at its input.
+The input pair alone gives 3 sigma 21.7 mV; with every other device perfect its area must still grow about five times, and its gate capacitance with it (sigma squared times area is fixed by the matching constant).
+A regular-threshold pfet pair (5.9 mV um) cannot take the input common mode: 300/0.35 at 200 uA needs 0.99 to 1.13 V of source-gate voltage (tt at 27 C to ss at -40 C, operating points of one device) against vcm at 0.64-0.71 V and vdda at 1.62 V.
+
+### Four attempts, none within the bound
+
+| attempt | change | offset_shares sigma / 3 sigma | eight seeds | other rows | kept |
+|---|---|---|---|---|---|
+| 1 | loads 40/1, sinks 56/2 with the CMFB diodes 14.4/2 (W/L kept, 4 times the area) | 7.84 / 23.5 mV | -22.3 / +26.4 mV (op copies) | CM loop margin 18.5 deg at ff_hot (limit 45; stab bench); headroom 41.9 mV at ss_cold | no |
+| 2 | loads 57/1 in ten 5.7 um fingers, nothing else | 8.42 / 25.3 mV | -19.0 / +16.5 mV (ac bench) | every row as before (below) | on branch offset only |
+| 3 | attempt 2 and the input pair 600/0.35 | 6.38 / 19.1 mV | -15.3 / +15.5 mV (op copies) | stab_dm 56.4 deg at ff_hot (limit 60) | no |
+| 4 | attempt 2 and the input pair 1200/0.35 | 4.99 / 15.0 mV | -14.5 / +12.9 mV (op copies) | edge 10.334 MHz at ff_cold, ripple 2.06 dB at ss_hot | no |
+
+Attempt 1: four times the sinks' gate area put four times the capacitance on cmi, the CM loop's pole node: `signoff sim ... stab --corner ff_hot --samples 0` read 18.5 to 22.7 deg on the six CM loops (49.3 deg before) and stab_dm 64.3 deg. The loads at L 1 with W/L kept carried 22% less current than at L 0.5 (62.9 against 80.3 uA at ss_cold, operating point), the output common mode rose 18.7 mV, vlead with it, and the vlead amplifier's output device (bias M35) fell to 41.9 mV of margin (`signoff sim ... headroom`).
+Attempt 2 keeps the sinks and sizes the loads' W for their 90 uA at tt (90.0 against 90.8 uA; the L 1 to L 0.5 current ratio moves with temperature and process, so ss_cold carries 4% more and ff_hot 4% less); their pd switches stay the 20 um ones, since the current is unchanged. Its eight seeds are from `signoff sim signoff/cascodeladder.toml ac --corner tt --samples 8 -j 2`; the sample sigma (5.9 mV) lies below offset_shares' 8.42 mV because the seeds draw again whenever the drawing changes (the extraction's instance order decides which draw each device takes), so the prediction is the figure to judge a change by.
+Attempts 3 and 4 widen the pair at L 0.35: gm1 rises (3.0 and 3.3 mS against 2.6 at 200 uA, one device at tt) while the gate capacitance rises 1.8 and 3.4 times (0.28 pF at 300 um); the loop's speed, estimated as gm1 times the feedback factor at 3.4 pF of integrating capacitance, stays within 7%, but the folding node and the first stage's own bandwidth move. `signoff sim ... ac --samples 0 -j 2` (all the ac rows' corners) met every row with 600 um and lowered the lobes 0.1-0.2 dB; the stab bench (`stab noise headroom --samples 0`) read 56.4 deg at ff_hot on I6 (67.3 before), 9.7 to 11.2 deg lost at every corner. With 1200 um the ac run read edge 10.334 MHz at ff_cold and ripple 2.06 dB at ss_hot: the lead was fitted to the old OTA.
+The offset row stays open. Attempt 2 stands on branch offset (1fbd058) and is not merged: it takes the predicted 3 sigma from 28.2 to 25.3 mV only, and its drawing, the whole run at five corners and the trim fit were not redone on it, so the product keeps the loads 20/0.5 and the figure of the CI run.
+Within the OTA it needs an input pair about five times larger with its compensation and the integrators' lead refitted, and the sinks' area would take the CM loop's pole with it; outside it, an offset trim (for instance a small current DAC at the folding nodes of I1, I3 and I5, whose gains are the largest, set by the sequencer at wake) would serve without the area.
+
 ## The drawn OTA's CMFB diodes
 
 The first drawing of the OTA (layout/ota.tcl before this note) split the error amplifier's diode loads MDC and MDX into two 3.6 um fingers each (CDDC) where the schematic has one 7.2 um finger.

@@ -191,3 +191,18 @@ With it (the netlist of this note's commit):
 - vlead's static value does not move, as no device carries a DC current it did not carry before: the operating point on the scratch loop bench with signoff/cascodeladder.toml's cells (the drawn OTA) reads vlead 1.404674, 1.412370, 1.332188, 1.486416 and 1.387081 V at tt, ss_cold, ss_hot, ff_cold and ff_hot before and after, within 0.7 uV (M39's leakage into cb at ff_hot), and 1.581806 V at ss_cold with 1.98 V; the analog supply current at the operating point is the same to 1 nA.
 - `signoff sim signoff/cascodeladder.toml ac --samples 0`, one command a point (the five corners at their own vdda, ss_cold at 1.98 V, ff_hot at 1.62 V, ss_hot at 27 C and 1.98 V, ff_hot at 27 C and 1.62 V): edge 9.81-10.25 MHz, atten20 53.95-56.68 dB, every point met; ff_hot at 1.62 V reads ripple 1.580 dB and at 27 C 1.516 dB (stretch rows), the same as before the change (1.580 and 1.516 dB, the same commands on the previous bias cell).
 - headroom 58.89 mV at ss_cold; pd 0.0303 uA at ff_hot (0.0303 before); startup cm_err_mv 1.09-14.1 mV at the five corners.
+
+## CI over 30 minutes with the drawn OTA
+
+The clean-clone CI at 61428ac took 3060 s, 2925 s of it in the filter's spec check (its eight workers busy with about a hundred ngspice runs).
+Cause: with the extracted OTA in all six integrators, every operating point the benches solve (ngspice solves one before every `ac`, `noise` and `tran`, also after an `alterparam` that changes only a small-signal source) fails Newton's first try at every corner but tt, fails dynamic gmin stepping, and converges by true gmin stepping: 2158 to 3293 iterations, 7.7 s of analysis at ff_cold with the default sparse solver (an `op` of the ac deck of that run, `rusage`).
+The ac bench at ff_cold solved 51 of them (three sweeps a code over sixteen codes), the stab bench about 110, and each psrr seed up to 32 (the trim search ran up to sixteen codes at the fast corners).
+
+What was tried on copies of the ac deck at ff_cold (a scratch folder, not kept):
+- Starting guesses. The deck's guesses (outputs and virtual grounds at 0.4 vdda, vlead at 0.78 vdda) serve at tt only (26-37 iterations). Every node voltage of the solution as a `.nodeset` converges in 9 iterations; subsets showed the supplies, the level shifters' latches and logic nodes, the bias cell's replica node xa and the ladder's outputs and virtual grounds all needed together, and the outcome flips with 20 mV on the common-mode guess (0.79 V converges in 71 iterations, 0.77 V and 0.792 V step gmin again). Guesses that would hold at every corner and seed would have to follow process and temperature, which a deck cannot read; not kept.
+- The bias cell replaced by ideal sources, or the level shifters by behavioural sources: gmin stepping still (2573 and 8261 iterations), so neither block alone is the cause; the six high-gain integrators closed through the ladder at DC are.
+- A 1 GOhm keeper on every floating bank plate (the off units' switch nodes sit on junction leakage, 38 mV at ff_cold): no change (2376 iterations).
+- Options: `itl1=1000` doubles the work (4474 iterations); source stepping first (`gminsteps=0`) 1086-1178 iterations; the transient fallback first (`optran 0 0 0 10n 5u 0`) 1880.
+- ngspice's KLU solver instead of the sparse one: the same path (2376 iterations at ff_cold) in 1.9 s of analysis instead of 7.7 s, and the same node voltages to seven digits; at the other corners 0.65 s (ff_hot), 0.83 s (ss_hot), 2.5 s (ss_cold), 0.08 s (tt).
+
+Fix, with what the operating point costs left as it is: KLU for every simulation (signoff/cascodeladder.toml and signoff/ota.toml, [spice] options); the ac bench at ff_cold then read its sixteen codes' edges and lobes as before to within 2e-5 (run 20a7d91's `signoff sim ... ac --corner ff_cold`, against the CI run of 61428ac). The benches that keep no per-code table bisect the codes (benches/trim.inc): four sweeps instead of up to sixteen, the same code (tests/trim_search.test: bisect-code, and bisect-gap for a code with no edge). A new band bench (benches/band.sp: the trim search and the response at the chosen code, no table) serves the rows that judge one die at its own code, the edge under mismatch and the crossings of process, supply and temperature; the ac bench keeps the five corners, its table and the half-steps. A psrr seed at ff_cold then took 45-64 s against 163-329 s, and the stab bench at ff_cold 316 s against 475 s (both beside other runs).

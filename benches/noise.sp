@@ -7,6 +7,11 @@
 
 .include released.inc
 
+* ngspice 45 runs no .noise with the KLU solver that the configuration sets for every deck
+* ("Noise simulation is not (yet) supported with 'option KLU'"): this deck takes the
+* sparse solver back, after the configuration's options
+.option sparse
+
 .control
 set trim_out = "v(outp) - v(outn)"
 .include trim.inc

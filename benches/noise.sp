@@ -17,6 +17,9 @@ set trim_out = "v(outp) - v(outn)"
 .include trim.inc
 reset
 noise v(outp,outn) vsig_p dec 40 1k 20meg 1
+* the output noise density for the datasheet's plots (doc/plots.py), in the run's folder
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms

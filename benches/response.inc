@@ -7,6 +7,8 @@ end
 reset
 ac dec 100 10k 40meg
 let hdb = db(v(outp) - v(outn))
+* the response for the datasheet's plots (doc/plots.py), in the run's folder
+wrdata response.dat hdb
 let dc_gain_db = hdb[0]
 meas ac edge when hdb=$&dc_gain_db fall=last
 meas ac gain20 find hdb at=20meg

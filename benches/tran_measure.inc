@@ -25,6 +25,9 @@ let ready_err_pct = 100*err_at_ready/amp
 let release_turns = 1e6*t_release_i1 + tone_phase/360
 let input_phase_at_release_deg = 360*(release_turns - floor(release_turns))
 
+* the wake-up for the datasheet's plots (doc/plots.py), in the run's folder
+wrdata wake.dat vd v(ready) v(pd) v(short5) v(short0) v(xdut.vlead)
+
 * analog supply power while filtering
 let supply_power = -i(vvdda)*v(vdda_src)
 meas tran power_avg avg supply_power from=3u to=5u

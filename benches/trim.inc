@@ -36,6 +36,12 @@ while $trim_next >= 0
   reset
   ac dec 100 10k 40meg
   let trim_hdb = db($trim_out)
+  * the code's response for the datasheet's plots (doc/plots.py), in the run's folder, where
+  * the deck keeps the table (ngspice reads no ${code}, so the suffix is a variable)
+  if $?trim_lobes
+    set trim_dat = ".dat"
+    wrdata trim_response_code$code$trim_dat trim_hdb
+  end
   let trim_g0 = trim_hdb[0]
   let trim_edge = -1
   meas ac trim_edge when trim_hdb=$&trim_g0 fall=last

@@ -77,8 +77,17 @@ proc known {damping_of from to} {
 }
 
 # the deck's printed figures
+# each case runs in a scratch folder of its own, where the search writes its per-code data
 proc run_case {name} {
-    set log [exec ngspice -b [file join $::cases $name] 2>@1]
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] trim_search_[pid]_[file rootname $name]]
+    file delete -force $work
+    file mkdir $work
+    set here [pwd]
+    cd $work
+    set status [catch {exec ngspice -b [file join $::cases $name] 2>@1} log]
+    cd $here
+    file delete -force $work
+    if {$status} { error "ngspice failed on $name: $log" }
     set figures {}
     foreach line [split $log \n] {
         if {[regexp {^(trim_\w+) = (\S+)$} $line -> key value]} { dict set figures $key $value }

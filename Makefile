@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted
+.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
 
 all: schematics netlist rtl layout extracted
 
@@ -30,6 +30,14 @@ rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the sequencer's self-checking bench and reset test in Icarus, and the stock OpenROAD flow
+# on it (run folder build/seqflow, two cores); signoff runs both as command benches
+seqbench:
+	tclsh tb/seqbench.tcl
+
+seqflow:
+	tclsh flow/seqflow.tcl
 
 # the OTA drawn in Magic, in batch; Magic exits 0 after a script error, so the log and the
 # GDS (written last) decide

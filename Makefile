@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
+.PHONY: plots all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
 
 all: schematics netlist rtl layout extracted
 
@@ -69,6 +69,18 @@ build/extracted/ota_merged.spice: layout/merge_fingers.tcl build/extracted/ota.s
 # the committed picture of the layout, drawn by KLayout from the GDS
 layout-plot: build/layout/ota.gds
 	$(PYTHON_EXE) layout/plot.py $< docs/ota_layout.png
+
+# the datasheet's plots (doc/*.png) from the data files of a whole run's benches; matplotlib in a
+# venv of build/. PLOT_RUNS is the run's spec folder, PLOT_LABEL names the run in each picture.
+PLOT_RUNS  := build/signoff/cascodeladder/spec
+PLOT_LABEL := signoff run signoff/cascodeladder.toml in $(PLOT_RUNS), tree at $(shell git rev-parse --short HEAD 2>/dev/null)
+PLOTS      := response noise wake
+plots: build/venv/bin/python
+	build/venv/bin/python doc/plots.py $(PLOT_RUNS) "$(PLOT_LABEL)" doc $(PLOTS)
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib==3.11.2
 
 # ladder synthesis, checked against the specification's function
 ladder:

@@ -54,8 +54,9 @@ def rows(report, name):
     for note in spec.get("notes", []):
         match = re.match(r"^stretch row (\S+), ([^:]*): (.*)$", note)
         if match:
-            word = match[2].split()[0]
-            yield name, {"name": match[1], "status": {"met": "pass", "missed": "fail"}.get(word, word),
+            words = match[2].split()
+            status = {"met": "pass", "missed": "fail"}.get(words[0], " ".join(words[:2]))
+            yield name, {"name": match[1], "status": status,
                          "text": match[3]}
 
 
@@ -79,7 +80,7 @@ def main():
             if match:
                 figure = f"{match['value']} ({match['limits']})"
                 where = match["where"] or ""
-            elif status in ("fail", "error"):
+            elif status != "pass":
                 figure, where = text, ""
             else:
                 sys.exit(f"results: row {item.get('name')} of {report} does not parse: {text}")

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: plots all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
+.PHONY: plots tables all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
 
 all: schematics netlist rtl layout extracted
 
@@ -77,6 +77,14 @@ PLOT_LABEL := signoff run signoff/cascodeladder.toml in $(PLOT_RUNS), tree at $(
 PLOTS      := response noise wake
 plots: build/venv/bin/python
 	build/venv/bin/python doc/plots.py $(PLOT_RUNS) "$(PLOT_LABEL)" doc $(PLOTS)
+
+# the datasheet's generated tables from the same run: results of both configurations, trim table
+REPORTS := build/signoff/cascodeladder/report.json build/signoff/ota/report.json
+tables:
+	python3 doc/results.py "$(PLOT_LABEL)" $(REPORTS) > build/results.md
+	python3 doc/trim_table.py $(PLOT_RUNS) "$(PLOT_LABEL)" > build/trim_table.md
+	mv build/results.md doc/results.md
+	mv build/trim_table.md doc/trim_table.md
 
 build/venv/bin/python:
 	python3 -m venv build/venv

@@ -1,4 +1,4 @@
-* stab: phase margins of every loop in place, at the selected code and at codes 0 and 15
+* stab: phase margins of every loop in place, at the selected code (codes 0 and 15: stab_ends.sp)
 * Each OTA: differential (broken at its outputs), common mode broken at its outputs (both
 * probes in phase) and at its cmo-cmi join; the bias cell's vlead loop, broken at the
 * replica's gate. benches/margin.inc reads each margin over every unity crossing.
@@ -8,8 +8,8 @@
 * break opens the CMFB with the ladder's path closed. pm_cm_deg is the least of the two;
 * a break through both at once would need a probe inside the OTA.
 * Figures: pm_dm_deg, pm_cm_deg at the selected code (the locked rows); lead_pm_deg, the
-* vlead loop's least margin over the three codes, and lead_ugf_mhz there; each loop's
-* margin, crossing and peak gain per code, named ..._codeN.
+* vlead loop's margin there, and lead_ugf_mhz; each loop's margin, crossing and peak gain,
+* named ..._codeN.
 .include ../spice/integrator.sp
 .include ../spice/cascodeladder.sp
 .param vddd=1.8 ibias_on=1
@@ -22,129 +22,9 @@
 set trim_out = "v(outp) - v(outn)"
 .include trim.inc
 
-* Middlebrook's double injection: a voltage run gives tv, a current run gives half (the
-* driver's current through the probe per unit injected). An integrator's outputs are its
-* parent's nets oKp, oKn; its OTA drives op, on.
-set pm_dm_deg = 1000
-set pm_cm_deg = 1000
-* figure names: NAME_iK_codeN (ngspice reads no ${k}, so the separator is a variable)
-set at_code = "_code"
-set lead_pm_deg = 1000
-set lead_ugf_mhz = 0
-* the selected code first, then codes 0 and 15, each once
-if $trim_used = 0
-  set codes = ( 0 15 )
-else
-  if $trim_used = 15
-    set codes = ( 15 0 )
-  else
-    set codes = ( $trim_used 0 15 )
-  end
-end
-foreach selected $codes
-  alterparam code = $selected
-  foreach k 1 2 3 4 5 6
-    alterparam probe = $k
-
-    * differential loop, broken at the OTA outputs
-    alterparam dm_v = 1
-    reset
-    ac dec 40 100k 20g
-    let tv_run = -(v(xdut.xi{$k}.op) - v(xdut.xi{$k}.on))/(v(xdut.o{$k}p) - v(xdut.o{$k}n))
-    set vrun = $curplot
-    alterparam dm_v = 0
-    alterparam dm_i = 1
-    reset
-    ac dec 40 100k 20g
-    alterparam dm_i = 0
-    let tv = {$vrun}.tv_run
-    let half = (i(v.xdut.xi{$k}.vdmp) - i(v.xdut.xi{$k}.vdmn))/2
-    .include margin.inc
-    echo "pm_dm_i$k$at_code$selected = $&margin"
-    echo "ugf_dm_mhz_i$k$at_code$selected = $&ugf_mhz"
-    echo "crossings_dm_i$k$at_code$selected = $&crossings"
-    if $selected = $trim_used
-      if margin < $pm_dm_deg
-        set pm_dm_deg = "$&margin"
-      end
-    end
-    destroy all
-
-    * common-mode loop, broken at the OTA outputs with both probes in phase
-    alterparam out_cm_v = 1
-    reset
-    ac dec 40 100k 20g
-    let tv_run = -(v(xdut.xi{$k}.op) + v(xdut.xi{$k}.on))/(v(xdut.o{$k}p) + v(xdut.o{$k}n))
-    set vrun = $curplot
-    alterparam out_cm_v = 0
-    alterparam out_cm_i = 1
-    reset
-    ac dec 40 100k 20g
-    alterparam out_cm_i = 0
-    let tv = {$vrun}.tv_run
-    let half = (i(v.xdut.xi{$k}.vdmp) + i(v.xdut.xi{$k}.vdmn))/2
-    .include margin.inc
-    echo "pm_cmout_i$k$at_code$selected = $&margin"
-    echo "ugf_cmout_mhz_i$k$at_code$selected = $&ugf_mhz"
-    echo "crossings_cmout_i$k$at_code$selected = $&crossings"
-    echo "peak_cmout_db_i$k$at_code$selected = $&peak_db"
-    if $selected = $trim_used
-      if margin < $pm_cm_deg
-        set pm_cm_deg = "$&margin"
-      end
-    end
-    destroy all
-
-    * common-mode loop, broken at the cmo-cmi join
-    alterparam cm_v = 1
-    reset
-    ac dec 40 100k 20g
-    let tv_run = -v(xdut.xi{$k}.cmo)/v(xdut.xi{$k}.cmi)
-    set vrun = $curplot
-    alterparam cm_v = 0
-    alterparam cm_i = 1
-    reset
-    ac dec 40 100k 20g
-    alterparam cm_i = 0
-    let tv = {$vrun}.tv_run
-    let half = i(v.xdut.xi{$k}.vcm_probe)
-    .include margin.inc
-    echo "pm_cmfb_i$k$at_code$selected = $&margin"
-    echo "ugf_cmfb_mhz_i$k$at_code$selected = $&ugf_mhz"
-    echo "crossings_cmfb_i$k$at_code$selected = $&crossings"
-    if $selected = $trim_used
-      if margin < $pm_cm_deg
-        set pm_cm_deg = "$&margin"
-      end
-    end
-    destroy all
-  end
-  alterparam probe = 0
-
-  * vlead loop, broken at the replica's gate; the code sets how many bit lines load vlead,
-  * so its figure is the least of the three codes
-  alterparam lead_v = 1
-  reset
-  ac dec 40 1k 10g
-  let tv_run = -v(xdut.vlead)/v(xdut.replica_gate)
-  set vrun = $curplot
-  alterparam lead_v = 0
-  alterparam lead_i = 1
-  reset
-  ac dec 40 1k 10g
-  alterparam lead_i = 0
-  let tv = {$vrun}.tv_run
-  let half = i(v.xdut.vlead_probe)
-  .include margin.inc
-  echo "lead_pm_deg_code$selected = $&margin"
-  echo "lead_ugf_mhz_code$selected = $&ugf_mhz"
-  echo "lead_crossings_code$selected = $&crossings"
-  if margin < $lead_pm_deg
-    set lead_pm_deg = "$&margin"
-    set lead_ugf_mhz = "$&ugf_mhz"
-  end
-  destroy all
-end
+* the selected code only; codes 0 and 15 are the stab_ends bench's, run beside this one
+set codes = ( $trim_used )
+.include stab_loops.inc
 echo "pm_dm_deg = $pm_dm_deg"
 echo "pm_cm_deg = $pm_cm_deg"
 echo "lead_pm_deg = $lead_pm_deg"

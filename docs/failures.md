@@ -206,3 +206,5 @@ What was tried on copies of the ac deck at ff_cold (a scratch folder, not kept):
 - ngspice's KLU solver instead of the sparse one: the same path (2376 iterations at ff_cold) in 1.9 s of analysis instead of 7.7 s, and the same node voltages to seven digits; at the other corners 0.65 s (ff_hot), 0.83 s (ss_hot), 2.5 s (ss_cold), 0.08 s (tt).
 
 Fix, with what the operating point costs left as it is: KLU for every simulation (signoff/cascodeladder.toml and signoff/ota.toml, [spice] options); the ac bench at ff_cold then read its sixteen codes' edges and lobes as before to within 2e-5 (run 20a7d91's `signoff sim ... ac --corner ff_cold`, against the CI run of 61428ac). The benches that keep no per-code table bisect the codes (benches/trim.inc): four sweeps instead of up to sixteen, the same code (tests/trim_search.test: bisect-code, and bisect-gap for a code with no edge). A new band bench (benches/band.sp: the trim search and the response at the chosen code, no table) serves the rows that judge one die at its own code, the edge under mismatch and the crossings of process, supply and temperature; the ac bench keeps the five corners, its table and the half-steps. A psrr seed at ff_cold then took 45-64 s against 163-329 s, and the stab bench at ff_cold 316 s against 475 s (both beside other runs).
+
+After those changes the stab bench stood alone at the end of the run: 421 s for slow at -40 C on a lightly loaded machine (run of 7aca710's stab bench, `signoff sim ... stab --corner ss_cold`), its three codes times six integrators times six probe runs each solving an operating point. The codes 0 and 15 went into a bench of their own, stab_ends (benches/stab_ends.sp; the loops in benches/stab_loops.inc, shared), which signoff runs beside the stab bench: at fast, 85 C the two read every per-code margin of the one bench before to the digit and took 86 and 155 s. The vlead loop's margin, read before as the least over the three codes, is now two project rows, lead_pm at the selected code and lead_pm_ends at codes 0 and 15 (each also at slow, -40 C, 1.98 V).

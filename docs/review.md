@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed. Each finding below names the t
 | R9 | The trim search cannot run where the sequencer holds every integrator shorted | high | The tran bench searches on a second circuit of the same netlist, in its own ngspice run, and gives the code to the transient | tran bench prints trim_code and tran_code | Runs at every corner |
 | R10 | ready rises before the output is valid | medium | Settle count of 19 cycles after the last release | tran bench prints ready_err_pct | 0.35% worst, at five corners |
 | R11 | A model without each integrator's phase misses the edge | high | Per-integrator tau and phase from block runs | model bench | Not built yet (listed) |
-| R12 | The lead's own pole costs loop phase; the OTA needs margin before the lead | high | OTA sized for more than 72 deg before the lead | stab bench at the selected code, codes 0 and 15 printed beside it | stab_dm 74.5 deg worst (ff_hot), met, with the corrected method of R13 |
+| R12 | The lead's own pole costs loop phase; the OTA needs margin before the lead | high | OTA sized for more than 72 deg before the lead | stab bench at the selected code, codes 0 and 15 printed beside it (since 2026-12-24 by the stab_ends bench, a run of its own beside it, with the vlead loop's rows lead_pm_ends) | stab_dm 74.5 deg worst (ff_hot), met, with the corrected method of R13 |
 | R15 | The MIM bottom plates sat on the switch side of intcap, which reaches the summing node, while the wire-load estimate put them on the output | medium | Bottom plate (second terminal) on the OTA output in every bank branch; the bias cell's Miller capacitor with its bottom plate on vlead, the driven node, in two 22.6 um plates | netlist read: every cap_mim_m3_1 in build/xschem/intcap.spice has out as its second terminal, and XC2 in build/xschem/bias.spice has vlead | Done in both cells (4b55810 for the bias cell) |
 | R16 | The trim law is squeezed three ways, and its slow-end half-step (3.26%) lets a die between two codes miss 3% | high | Law fitted by design/trim_fit.tcl from the five trim tables (C(0) = 0.710 Cref, unit 0.0421 Cref, fixed part in two plates); the fit finds the spread in the poly resistors and MIM corners, and the offset that the OTAs' finite wt adds is the same at ss_hot and ff_cold (0.026 Cref) | tests/trim_fit.test (exact K/(C + a) tables), `make trimfit` (docs/trim_fit.md), project row trim_step at five corners | Margins 0.30% each at dbe92f0. Refit on the extracted OTA (docs/trim_fit.md, from the whole run of 4725349): the bank's law keeps 0.62 / 0.47 / 0.29%, the best refit would gain 0.05%, so the bank was not changed; trim_step 2.71% worst, met. Under mismatch the edge at ff_cold leaves the range at code 15 (edge_mismatch, pending; the law's room in docs/failures.md) |
 | S1 | A slow die at room temperature lies between the trim law's corner points | medium | Fit the law for the worst target over the whole range, not the five corners | Row edge_slow_room of signoff/cascodeladder.toml (slow, 1.62 V, 27 C) | 9.79 MHz, met; the law was re-fitted under R16 from the five corners' tables |

@@ -4,16 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
+.PHONY: all netlist schematic-plot rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted seqbench seqflow
 
-all: schematics netlist rtl layout extracted
-
-# the OTA's schematic is typed out from a device table; signoff's rebuilt check compares it
-schematics: build/gen/ota.sch
-
-build/gen/ota.sch: design/ota_schematic.tcl
-	@mkdir -p build/gen
-	tclsh $< $@
+all: netlist rtl layout extracted
 
 # leaf cells
 netlist: $(NETLISTS)
@@ -23,6 +16,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# the committed picture of the OTA's schematic: xschem draws it in batch as SVG (light colours,
+# the sheet's whole area), xschem/plot.py turns that into a small PNG
+schematic-plot: xschem/ota.sch xschem/plot.py
+	@mkdir -p build/schematic $(HOME)/.xschem
+	rm -f build/schematic/ota.svg
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command 'xschem print svg build/schematic/ota.svg 3560 1000 -180 -1330 4200 -90; exit' \
+	  xschem/ota.sch < /dev/null
+	@[ -s build/schematic/ota.svg ] || { echo "schematic-plot: xschem wrote no SVG"; exit 1; }
+	$(PYTHON_EXE) xschem/plot.py build/schematic/ota.svg docs/ota_schematic.png
 
 # sequencer, compiled for ngspice's d_cosim (needs the Icarus that ngspice's ivlng runs)
 rtl: build/rtl/wake_seq.vvp

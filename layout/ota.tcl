@@ -21,7 +21,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 # Writes build/layout/ota.gds and the .mag cells beside it.
 
-# sizes as in design/ota_schematic.tcl (LVS holds the two equal): name model w (total) l nf d g s b
+# sizes as in xschem/ota.sch (LVS holds the two equal): name model w (total) l nf d g s b
 set mos {
     MBD    pfet_01v8_lvt 4    0.5  1  ib    ib    sbd   vdda
     MBA    pfet_01v8_lvt 2    0.5  1  vbnc  ib    sba   vdda

@@ -15,6 +15,13 @@ cascodeladder is a hard-macro channel-select filter for one I or Q channel of a 
 
 Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a binary capacitor bank on each side. The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. Its gate rail vlead comes from a replica loop in the bias block: one switch unit, centred on the OTAs' own output common mode (sensed on I2-I5's outputs), is held at a drop made mostly of the loop amplifier's built-in offset, which rises with temperature as the OTAs' 1/gm does, and partly of a poly resistor, so the lead follows the OTAs' speed over process, temperature and supply. The ladder's resistors and signs come from `design/ladder.tcl`.
 
+The OTA (xschem/ota.sch): supplies at top and bottom, the signal left to right from the input pair to the
+outputs on the right edge, the bias from ib and the CMFB in areas of their own, the reason for each
+size beside its device. The picture is drawn by xschem in batch from that schematic (`make
+schematic-plot`, which xschem/plot.py turns from xschem's SVG into this PNG):
+
+![OTA schematic](docs/ota_schematic.png)
+
 ## Results
 
 Every figure below is from the filter with the **drawn OTA, extracted** (Magic, fingers merged, every parasitic capacitor kept) in all six integrators; intcap, bias, lvlshift and bitdrive are **schematics** (netlisted from xschem, with estimated loads for the banks and the wiring between cells). The figures are those of the whole run at 4725349 (`signoff run signoff/cascodeladder.toml`, build/signoff/cascodeladder/report.json), except the vlead rows, which come from `signoff sim signoff/cascodeladder.toml tran|stab --corner ... --samples 0` at 674fcca after the bias cell's wake fix (a4a6162) and its replica of eight units. Only SIGNOFF PASS is signed off; this state is SIGNOFF OPEN. The clean-clone `.ci/run` at 61428ac (3060 s) met and missed the same rows; its figures after the bias changes: edge 9.92-10.25 MHz, psrr 50.7 dB, lead_pm 78.2 deg, lead_settle -1.68 to +1.03 mV, headroom_mismatch 29.9 mV, edge_mismatch 9.86-10.39 MHz (3 outside), offset -19.3 / +29.0 mV.
@@ -85,11 +92,11 @@ ngspice 45 with its Icarus co-simulation (d_cosim, ivlng), xschem, Icarus Verilo
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells: ota, intcap, bias, lvlshift, bitdrive |
+| xschem/ | leaf cells: ota, intcap, bias, lvlshift, bitdrive; plot.py, which turns xschem's picture of the OTA into docs/ota_schematic.png |
 | spice/ | hand-written levels above: integrator, cascodeladder, the sequencer's co-simulation wrapper |
-| design/ | ladder synthesis (design/ladder.tcl), the trim law's fit (design/trim_fit.tcl) and the OTA's device table (design/ota_schematic.tcl, which types out xschem/ota.sch) |
+| design/ | ladder synthesis (design/ladder.tcl) and the trim law's fit (design/trim_fit.tcl) |
 | benches/ | ngspice decks and the two command benches (tran, headroom), the trim search |
 | rtl/ | wake_seq.sv |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
 | tests/ | tests of the measurement scripts, their cases |
-| docs/ | design review table, design failures |
+| docs/ | design review table, design failures, the OTA's schematic and layout pictures and its layout notes |

@@ -26,7 +26,7 @@ schematic-plot: xschem/ota.sch xschem/plot.py
 	  --command 'xschem print svg build/schematic/ota.svg 3560 1000 -180 -1330 4200 -90; exit' \
 	  xschem/ota.sch < /dev/null
 	@[ -s build/schematic/ota.svg ] || { echo "schematic-plot: xschem wrote no SVG"; exit 1; }
-	$(PYTHON_EXE) xschem/plot.py build/schematic/ota.svg docs/ota_schematic.png
+	$(PYTHON_EXE) xschem/plot.py build/schematic/ota.svg doc/ota_schematic.png
 
 # sequencer, compiled for ngspice's d_cosim (needs the Icarus that ngspice's ivlng runs)
 rtl: build/rtl/wake_seq.vvp
@@ -72,7 +72,7 @@ build/extracted/ota_merged.spice: layout/merge_fingers.tcl build/extracted/ota.s
 
 # the committed picture of the layout, drawn by KLayout from the GDS
 layout-plot: build/layout/ota.gds
-	$(PYTHON_EXE) layout/plot.py $< docs/ota_layout.png
+	$(PYTHON_EXE) layout/plot.py $< doc/ota_layout.png
 
 # the datasheet's plots (doc/*.png) from the data files of a whole run's benches; matplotlib in a
 # venv of build/. PLOT_RUNS is the run's spec folder, PLOT_LABEL names the run in each picture.
@@ -109,7 +109,7 @@ wake-phases: all
 	  --at tone_offset=0,90,180,270 -j $$(nproc) > build/wake_phases.log 2>&1 || { tail build/wake_phases.log; exit 1; }
 	tclsh benches/wake_phases.tcl build/wake_phases.log \
 	  " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches rtl signoff layout || echo ' with uncommitted changes')" > build/wake_phases.md
-	mv build/wake_phases.md docs/wake_phases.md
+	mv build/wake_phases.md doc/wake_phases.md
 
 # trim law: the ac bench's trim tables at five corners, fitted; the report is committed
 # signoff sim exits non-zero when any row misses at a corner it is not held at (edge_code8
@@ -120,7 +120,7 @@ trimfit: all
 	-signoff sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 > build/trimfit.log 2>&1
 	tclsh design/trim_fit.tcl -runs $(TRIM_RUNS) \
 	  -label " at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with uncommitted changes')" > build/trim_fit.md
-	mv build/trim_fit.md docs/trim_fit.md
+	mv build/trim_fit.md doc/trim_fit.md
 
 # the whole sign-off of both configurations: the filter, and the drawn OTA alone; only
 # SIGNOFF PASS is signed off. Both run even when the first fails.

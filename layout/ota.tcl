@@ -128,7 +128,7 @@ foreach {name l p m} $res { set device($name) [list res res_high_po_1p41 1.41 $l
 # MBD's centroid; LVS merges the parallel fingers back into the table's device. MDC and MDX
 # stay one 7.2 um finger: the finger width sets the diode's threshold against the 7 um sink
 # fingers, and half-width fingers raise the output common mode 15 mV, which the filter's
-# lead follows at about 0.1 dB per mV (docs/ota_layout.md)
+# lead follows at about 0.1 dB per mV (doc/ota_layout.md)
 lset device(MBA) 4 2
 
 # output beside the other built files, from a clean folder

@@ -1,9 +1,9 @@
-"""Draws docs/ota_layout.png from build/layout/ota.gds (written by layout/ota.tcl): `make layout-plot`.
+"""Draws doc/ota_layout.png from build/layout/ota.gds (written by layout/ota.tcl): `make layout-plot`.
 
 Rendered by KLayout's own layout view (the klayout module of $PYTHON_EXE) with the kit's
 layer colours (sky130A.lyp under $PDK_ROOT), every hierarchy level shown, no grid. The PNG
 carries a text chunk that says so.
-Usage: $PYTHON_EXE layout/plot.py build/layout/ota.gds docs/ota_layout.png
+Usage: $PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota_layout.png
 """
 import os
 import struct

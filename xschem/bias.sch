@@ -140,7 +140,7 @@ C {lab_pin.sym} 2000 430 0 0 {name=p89 lab=vssa}
 T {vcm decoupling 1.6 pF: 2 pF settles in 450 ns at high R and C} 2030 400 0 0 0.2 0.2 {}
 
 T {vlead: gate rail of the integrator switches} 2300 -200 0 0 0.3 0.3 {}
-T {The amplifier sets vlead so that the replica, eight switch units in parallel with their channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 20 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I for the eight, eight times that for one unit. Eight units and their current sources at L 4 take the sigma of vlead under mismatch from 6.1 to 4.5 mV (ff_cold, 8 seeds, docs/failures.md): one unit's threshold alone was 8.3 mV. The load pair at L 4 would take it to 2.9 mV, but its slower mirror left vlead 123-211 mV off at wake. Vos rises with temperature (24.5 to 31.4 mV from -40 to 85 C), as the OTAs' 1/gm does (kT/q over their bias current), though less than in proportion, so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
+T {The amplifier sets vlead so that the replica, eight switch units in parallel with their channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 20 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I for the eight, eight times that for one unit. Eight units and their current sources at L 4 take the sigma of vlead under mismatch from 6.1 to 4.5 mV (ff_cold, 8 seeds, doc/failures.md): one unit's threshold alone was 8.3 mV. The load pair at L 4 would take it to 2.9 mV, but its slower mirror left vlead 123-211 mV off at wake. Vos rises with temperature (24.5 to 31.4 mV from -40 to 85 C), as the OTAs' 1/gm does (kT/q over their bias current), though less than in proportion, so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M16 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=p301 lab=ibias}
 C {lab_pin.sym} 2320 200 0 0 {name=p302 lab=vssa}

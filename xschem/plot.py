@@ -1,10 +1,10 @@
-"""Turns xschem's SVG of the OTA's schematic into docs/ota_schematic.png: `make schematic-plot`.
+"""Turns xschem's SVG of the OTA's schematic into doc/ota_schematic.png: `make schematic-plot`.
 
 xschem draws the picture itself, in batch (`xschem print svg`, light colour scheme); this script
 only rasterises that SVG with the system's librsvg and cairo (through ctypes, as xschem's own PNG
 export needs an X server), reduces it to the drawing's few colours with their anti-aliasing
 steps, so that the PNG stays small, and writes it with a text chunk that says what made it.
-Usage: $PYTHON_EXE xschem/plot.py build/schematic/ota.svg docs/ota_schematic.png
+Usage: $PYTHON_EXE xschem/plot.py build/schematic/ota.svg doc/ota_schematic.png
 """
 import ctypes
 import re

@@ -20,7 +20,7 @@ outputs on the right edge, the bias from ib and the CMFB in areas of their own, 
 size beside its device. The picture is drawn by xschem in batch from that schematic (`make
 schematic-plot`, which xschem/plot.py turns from xschem's SVG into this PNG):
 
-![OTA schematic](docs/ota_schematic.png)
+![OTA schematic](doc/ota_schematic.png)
 
 ## Results
 
@@ -66,11 +66,11 @@ Simulate the filter at typical (the response after trim, then the wake-up from p
 
     make typical
 
-Sweep the tone's phase at I1's release over four phases at the five corners, which rewrites docs/wake_phases.md:
+Sweep the tone's phase at I1's release over four phases at the five corners, which rewrites doc/wake_phases.md:
 
     make wake-phases
 
-Refit the trim law: the ac bench's trim tables at the five corners, fitted by design/trim_fit.tcl, which rewrites docs/trim_fit.md with the three margins and the bank's sizes for the best law:
+Refit the trim law: the ac bench's trim tables at the five corners, fitted by design/trim_fit.tcl, which rewrites doc/trim_fit.md with the three margins and the bank's sizes for the best law:
 
     make trimfit
 
@@ -92,11 +92,11 @@ ngspice 45 with its Icarus co-simulation (d_cosim, ivlng), xschem, Icarus Verilo
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells: ota, intcap, bias, lvlshift, bitdrive; plot.py, which turns xschem's picture of the OTA into docs/ota_schematic.png |
+| xschem/ | leaf cells: ota, intcap, bias, lvlshift, bitdrive; plot.py, which turns xschem's picture of the OTA into doc/ota_schematic.png |
 | spice/ | hand-written levels above: integrator, cascodeladder, the sequencer's co-simulation wrapper |
 | design/ | ladder synthesis (design/ladder.tcl) and the trim law's fit (design/trim_fit.tcl) |
 | benches/ | ngspice decks and the two command benches (tran, headroom), the trim search |
 | rtl/ | wake_seq.sv |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
 | tests/ | tests of the measurement scripts, their cases |
-| docs/ | design review table, design failures, the OTA's schematic and layout pictures and its layout notes |
+| doc/ | design review table, design failures, the OTA's schematic and layout pictures and its layout notes |

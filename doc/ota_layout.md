@@ -2,7 +2,7 @@
 
 layout/ota.tcl draws the OTA of xschem/ota.sch in Magic with the kit's device generators
 (`make layout`, in batch; the GDS goes to build/layout/ota.gds, never into git). Its header
-lists the matching as drawn. docs/ota_layout.png is drawn from that GDS by layout/plot.py
+lists the matching as drawn. doc/ota_layout.png is drawn from that GDS by layout/plot.py
 (`make layout-plot`).
 
 ![OTA layout](ota_layout.png)

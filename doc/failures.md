@@ -56,7 +56,7 @@ design/trim_fit.tcl fits every corner's sixteen edges as K/(C(k) + a) and found 
 The OTAs' finite wt shows as the offset a, 0.021 to 0.025 Cref, worth about 0.5% of the range, and the fit's residuals (0.13% at most) leave no room for parasitics that move with the code.
 Drawing the fixed part in one, two or four plates moves the least margin by 0.04%, through the MIM's edge growth at the cap corners.
 We set the law to the fit's optimum and refitted it twice with `make trimfit`: 0.710 + 0.0421 k, a 105.2 fF unit, two fixed plates and the switches scaled with their capacitance (2.49 um units, whose Ron x W near threshold matches the 2.9 um replica's).
-The run of dbe92f0 (`make trimfit`, docs/trim_fit.md) reads margins of 0.30% (code 1000 at typical), 0.30% (code 15 at ff_cold) and 0.30% (worst half-step 2.70%), positive but thin.
+The run of dbe92f0 (`make trimfit`, doc/trim_fit.md) reads margins of 0.30% (code 1000 at typical), 0.30% (code 15 at ff_cold) and 0.30% (worst half-step 2.70%), positive but thin.
 In that fit the OTAs' offset is 0.026 Cref at both ss_hot and ff_cold, so at the two ends the OTAs no longer add spread, and the room left is what 16 linear codes give for the passives' spread.
 
 ## Edge after trim under mismatch: the last lobe moves with each seed
@@ -139,7 +139,7 @@ Within the OTA it needs an input pair about five times larger with its compensat
 
 The first drawing of the OTA (layout/ota.tcl before this note) split the error amplifier's diode loads MDC and MDX into two 3.6 um fingers each (CDDC) where the schematic has one 7.2 um finger.
 In the filter at tt it missed edge_code8 (7.43 MHz against 9.5 to 10.5) and atten20 (36.6 dB against 45): the narrower fingers moved the diodes' threshold against the 7 um sink fingers, the OTAs' output common mode rose 15 mV, and the lead, set against a replica centred on vcm, lost gate drive (about 0.1 dB per mV).
-Drawn as one 7.2 um finger each at the centre of the sinks' row, the output common mode stands within 1.6 mV of the schematic's at tt, ss_cold and ff_hot, and at tt edge_code8 reads 9.572 MHz and atten20 56.04 dB (docs/ota_layout.md, `signoff sim` on a scratch copy of signoff/cascodeladder.toml with the OTA's layout).
+Drawn as one 7.2 um finger each at the centre of the sinks' row, the output common mode stands within 1.6 mV of the schematic's at tt, ss_cold and ff_hot, and at tt edge_code8 reads 9.572 MHz and atten20 56.04 dB (doc/ota_layout.md, `signoff sim` on a scratch copy of signoff/cascodeladder.toml with the OTA's layout).
 A device drawn in other fingers than its schematic's is a different device to the kit's models: the layout keeps each finger width of the schematic.
 ## The last lobe over the supply range (design review R19)
 

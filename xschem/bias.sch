@@ -140,37 +140,37 @@ C {lab_pin.sym} 2000 430 0 0 {name=p89 lab=vssa}
 T {vcm decoupling 1.6 pF: 2 pF settles in 450 ns at high R and C} 2030 400 0 0 0.2 0.2 {}
 
 T {vlead: gate rail of the integrator switches} 2300 -200 0 0 0.3 0.3 {}
-T {The amplifier sets vlead so that the replica, eight switch units in parallel with their channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 20 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I for the eight, eight times that for one unit. Eight units and their current sources at L 4 take the sigma of vlead under mismatch from 6.1 to 4.5 mV (ff_cold, 8 seeds, docs/failures.md): one unit's threshold alone was 8.3 mV. The load pair at L 4 would take it to 2.9 mV, but its slower mirror left vlead 123-211 mV off at wake. Vos rises with temperature (24.5 to 31.4 mV from -40 to 85 C), as the OTAs' 1/gm does (kT/q over their bias current), though less than in proportion, so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
+T {The amplifier sets vlead so that the replica, eight switch units in parallel with their channel centred on vcmr (the OTAs' own output common mode, sensed one level up), drops I (R1R + R2R) + Vos at I = 20 uA, Vos being the pair's built-in offset (M23 1.8 x M24): Ron = R1R + R2R + Vos/I for the eight, eight times that for one unit. Eight units and their current sources (then 4/4, now 5.66/2.83 of the same area) take the sigma of vlead under mismatch from 6.1 to 4.5 mV (ff_cold, 8 seeds, docs/failures.md): one unit's threshold alone was 8.3 mV. The load pair at L 4 would take it to 2.9 mV, but its slower mirror left vlead 123-211 mV off at wake. Vos rises with temperature (24.5 to 31.4 mV from -40 to 85 C), as the OTAs' 1/gm does (kT/q over their bias current), though less than in proportion, so the lead Ron C follows the OTAs' speed over process, temperature and supply, not only the poly (design review R19).} 2300 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M16 L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=p301 lab=ibias}
 C {lab_pin.sym} 2320 200 0 0 {name=p302 lab=vssa}
 C {lab_pin.sym} 2320 170 0 0 {name=p303 lab=pg}
 C {lab_pin.sym} 2320 230 0 0 {name=p304 lab=vssa}
-T {copy of the input diode, 20 uA} 2260 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2550 0 0 0 {name=M17 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of the input diode, 20 uA; its vds is pg, vdda less the pfet diode's vsg: the least headroom at ss_cold until M17's density was halved} 2260 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 0 0 0 {name=M17 L=2.83 W=5.66 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 0 0 0 {name=p305 lab=pg}
 C {lab_pin.sym} 2570 0 0 0 {name=p306 lab=vdda}
 C {lab_pin.sym} 2570 -30 0 0 {name=p307 lab=vdda}
 C {lab_pin.sym} 2570 30 0 0 {name=p308 lab=pg}
-T {pfet diode, 20 uA, 8 units of 4/4: L 4 for matching} 2510 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M18 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet diode, 20 uA, 8 units of 5.66/2.83: the area of a 4/4 unit for matching, at twice its W/L for half the current density, so that vsg falls (1.30 against 1.37 V at ss_cold) and pg stands high enough for M16: 0.31 against 0.24 V at ss_cold, M16's vds - vdsat 105.7 against 40.05 mV (headroom bench at ss_cold, design review R17). Not 16 units of 4/4: twice the gate area on pg left vlead 5.2 mV short at I6's release at ss_cold (tran bench, lead_settle)} 2510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M18 L=2.83 W=5.66 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 0 0 0 {name=p309 lab=pg}
 C {lab_pin.sym} 2820 0 0 0 {name=p310 lab=vdda}
 C {lab_pin.sym} 2820 -30 0 0 {name=p311 lab=vdda}
 C {lab_pin.sym} 2820 30 0 0 {name=p312 lab=xa}
-T {20 uA into the replica, 8 units} 2760 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3050 0 0 0 {name=M19 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {20 uA into the replica, 8 units as M17} 2760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3050 0 0 0 {name=M19 L=2.83 W=5.66 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3030 0 0 0 {name=p313 lab=pg}
 C {lab_pin.sym} 3070 0 0 0 {name=p314 lab=vdda}
 C {lab_pin.sym} 3070 -30 0 0 {name=p315 lab=vdda}
 C {lab_pin.sym} 3070 30 0 0 {name=p316 lab=xb}
 T {20 uA into the resistor, 8 units} 3010 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M20 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M20 L=2.83 W=5.66 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 0 0 0 {name=p317 lab=pg}
 C {lab_pin.sym} 3320 0 0 0 {name=p318 lab=vdda}
 C {lab_pin.sym} 3320 -30 0 0 {name=p319 lab=vdda}
 C {lab_pin.sym} 3320 30 0 0 {name=p320 lab=td}
-T {20 uA, amplifier tail, 8 units of 4/4} 3260 60 0 0 0.2 0.2 {}
+T {20 uA, amplifier tail, 8 units as M17} 3260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=M21 L=1 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 200 0 0 {name=p321 lab=td}
 C {lab_pin.sym} 3320 200 0 0 {name=p322 lab=vssa}
@@ -264,12 +264,12 @@ C {lab_pin.sym} 3820 570 0 0 {name=p373 lab=vlead}
 C {lab_pin.sym} 3820 630 0 0 {name=p374 lab=vssa}
 T {pd clamp: vlead to vssa opens every switch} 3760 660 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2550 400 0 0 {name=M33 L=4 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 400 0 0 {name=M33 L=2.83 W=5.66 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 400 0 0 {name=p400 lab=pg}
 C {lab_pin.sym} 2570 400 0 0 {name=p401 lab=vdda}
 C {lab_pin.sym} 2570 370 0 0 {name=p402 lab=vdda}
 C {lab_pin.sym} 2570 430 0 0 {name=p403 lab=nd}
-T {20 uA, 8 units of 4/4} 2510 460 0 0 0.2 0.2 {}
+T {20 uA, 8 units as M17} 2510 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2550 600 0 0 {name=M34 L=3 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 600 0 0 {name=p404 lab=nd}
 C {lab_pin.sym} 2570 600 0 0 {name=p405 lab=vssa}

@@ -168,6 +168,24 @@ Attempt 3, 1.8 times (Vos 24.5 mV at -40 C, 28.1 at tt, 31.4 at 85 C; R1R and R2
 The headroom bench of d3649d4 read 15.1 mV at ss_cold, at the vlead amplifier's tail: its single 20 uA tail sat under an nfet pair whose gates stand at vcm, 0.64 V at 1.62 V.
 Fixed at 492f870 and kept since: the tail split in two 10 uA halves of W 60 against W 120 of the diode, for a low saturation voltage, and the pair made nfet_01v8_lvt W 40 L 2 for a low gate-source voltage. The whole run of 7dc1bfd reads headroom 58.8 mV at ss_cold and headroom_mismatch 34.9 mV at its worst seed (ss_cold sample 3).
 
+### The pfet mirror of the replica loop, after the replica of eight units
+
+With the replica of eight units (note "Edge after trim under mismatch", attempt 1) the loop's pfet mirror M17-M20 and M33 became eight 4/4 units each at 20 uA: `signoff sim signoff/cascodeladder.toml headroom --corner ss_cold --samples 0` read 40.05 mV at a84eb85, at M16 (nfet W 6 L 3, the copy of the input diode that feeds the pfet diode M17). M16's drain is pg, vdda less M17's source-gate voltage: at ss_cold M17 stood at vth 1.150 V and vsg 1.371 V, so pg stood at 0.239 V against M16's vdsat of 0.199 V (operating point of the headroom deck at code 2). The mirror's current density sets that vsg; M16 cannot take a lower vdsat without M1 and the six OTA sinks it copies changing with it.
+Scratch operating points of the released filter at ss_cold (the headroom deck with the bias netlist edited, not kept) and the tran bench on scratch copies of the configuration:
+1. Sixteen 4/4 units for M17 and for each output, the currents kept (half the density at twice the gate area): pg 0.311 V, M16 111 mV, but `signoff sim ... tran --corner ss_cold --samples 0` read lead_err_mv -5.24 against -1.21 mV before the change (the same command on a84eb85's bias cell), outside the lead_settle row's 5 mV: the doubled gate area on pg (1280 um2 of pfet gate against 640) takes longer to pull down from vdda at wake. Not kept.
+2. The mirror as pfet_01v8_lvt (same sizes): pg 0.672 V, but the lvt pfet's matching constant is 10.9 against 5.9 mV um (models_global.spice), and vlead moved 2.2 mV (M16's current rises with its vds, about 0.12 dB of last lobe per mV). Not run further.
+3. Eight units of W 4 L 2 (half the density at half the area): pg 0.317 V, lead_err_mv -0.65 mV at ss_cold; 1.4 times the threshold spread of attempt 4 (half the area) for the same figure. Not kept.
+4. Kept: eight units of W 5.66 L 2.83 (W/L 2, the area of a 4/4 unit): half the density, the same gate area and threshold spread. pg 0.306 V and vsg 1.305 V at ss_cold; M16's vds rises from 0.239 to 0.305 V, its current from 19.18 to 19.55 uA (channel-length modulation; its design value is 20 uA), and vlead rises 0.7 mV (1.41381 to 1.41454 V at ss_cold, operating point).
+
+With attempt 4 (the netlist of this note's commit), each command with `--samples 0` unless named:
+- `signoff sim signoff/cascodeladder.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`: 60.41 mV at ss_cold (M16 now 105.7 mV); the least are the vlead amplifier's tail halves M22 and M22B (60.41 and 60.76 mV) and its output device M35 (60.63 mV), then the OTAs' MBC (81.95 mV). tt 120.52, ff_cold 130.07 mV; outside the row's corner, ss_hot reads -14.78 mV at the OTAs' MBA and ff_hot 15.27 mV at their MEV (the drawn OTA's devices, which carry no current of the mirror; a84eb85's bias cell reads the same -14.78 and 15.27 mV, the same command on a scratch copy of the configuration).
+- `... headroom --corner ss_cold --samples 8 -j 2`: headroom_mismatch 29.86 mV at sample 2, 29.86 to 63.5 mV over the eight seeds, the same worst as before: that seed's least device is the OTAs' MBC (W 0.5 L 2, 82 mV nominal) in I5, not the bias cell; the bias cell's least over the seeds is M35 at 48.2 mV (sample 2).
+- `... tran --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`: lead_err_mv 0.984 (tt), -1.093 (ss_cold), -1.581 (ss_hot), 0.371 (ff_cold), 0.546 mV (ff_hot); wake 1.383-1.449 us, power 14.78-22.01 mW, func 0.149-0.204 dB.
+- `... stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (which also runs each corner at vdd 1.98 V): lead_pm_deg 90.6 (tt), 104.0 (ss_cold), 96.9 (ss_hot), 80.3 (ff_cold), 78.7 deg (ff_hot), 102.7 deg at ss_cold with 1.98 V; stab_dm 67.2 and stab_cm 49.3 deg worst (ff_hot).
+- `... stab_ends --corner ff_hot,ff_cold,ss_cold -j 2` (also at vdd 1.98 V): lead_pm_ends 78.3 deg worst (ff_hot, code 15), 89.5 (ff_cold, code 0), 98.2 (ss_cold, code 15) and 97.0 deg at ss_cold with 1.98 V.
+- `... ac --corner tt,ff_cold -j 2`: edge 9.962 MHz (tt, code 7) and 10.250 MHz (ff_cold, code 15), edge_code8 9.570 MHz at tt, atten20 53.95 dB worst (ff_cold), ripple 1.247 dB worst (tt), trim_step 2.66%.
+- `... startup --corner ss_cold,ff_hot -j 2`: cm_err_mv 14.12 (ss_cold) and 6.28 mV (ff_hot).
+
 ## vlead not settled at the first release
 
 The tran bench prints lead_err_mv since 984f64c: vlead at I6's release, 0.5 us after pd falls, less its value at 4.5-5 us. `signoff sim signoff/cascodeladder.toml tran --corner C --samples 0` read 110.3 mV at tt, 140.9 at ss_cold and 110.2 at ff_hot; a copy of the tt deck with vlead written out showed the rail rising from 0.24 us, overshooting to 1.57 V at 0.55 us, 1.42 V at I1's release (0.95 us) and within 1 mV of its final 1.404 V by 1.2 us.

@@ -28,7 +28,7 @@ S1 comes from a second review of the plan. Nothing was simulated in either revie
 |---|---|---|---|---|
 | R13 | The stab bench's current ratio had the wrong sign (margins 20-40 deg high), it read only the first unity fall, and the cmo-cmi break leaves the ladder's CM path closed | Ti = -half/(1 + half); least margin over every unity crossing; a second CM break at the OTA outputs, both probes in phase | tests/margin.test (known-answer loops with finite source and load impedance, both probe orientations, against the ideal break); stab bench at five corners | Test passes (10 of 10); stab_dm 74.5 deg, stab_cm 54.2 deg worst (ff_hot), met (.ci/run at 71b5d7b). The OTA's CM sense sits on the driver's side of the output break, so that break opens the ladder's path only (its loop gain peaks at -19 to -24 dB) |
 | R14 | The vlead replica loop has no stability bench (30-46 deg in band) | Two-stage amplifier kept for its 55-64 dB of loop gain, pair degenerated on a split tail (160 um of res_high_po), nulling resistor, 2 pF Miller capacitor on vlead; three tries in docs/failures.md | stab bench: lead_pm_deg broken at the bias cell's replica_gate pin; project rows lead_pm and lead_pm_slow_high_vdd, at least 60 deg; tran bench: lead_err_mv at the first release, project row lead_settle | lead_pm 78.2 deg (ff_hot), 80.3 (ff_cold), 97.9 (ss_cold), 97.0 at slow, -40 C, 1.98 V; lead_settle -1.68 to +1.03 mV at the five corners, met, after the Miller capacitor was put behind a switch held at vdda in power-down (a4a6162; `signoff sim ... tran|stab --samples 0` at 674fcca; six attempts in docs/failures.md) |
-| R17 | Headroom 15 mV at ss_cold, at the vlead amplifier's tail | Tail in two 10 uA halves of W 60 against the W 120 diode; lvt pair L 2 (W 40 each, M23 W 72 since R19) | headroom bench at five corners; project row headroom_mismatch (8 seeds at ss_cold) | 58.8 mV at ss_cold and 34.9 mV at the worst seed, met (.ci/run at 71b5d7b) |
+| R17 | Headroom 15 mV at ss_cold, at the vlead amplifier's tail; after the replica of eight units 40.05 mV, at M16 under the pfet diode M17 | Tail in two 10 uA halves of W 60 against the W 120 diode; lvt pair L 2 (W 40 each, M23 W 72 since R19); the replica loop's pfet mirror (M17-M20, M33) at half the current density in the same gate area, eight units of 5.66/2.83 (docs/failures.md, R17) | headroom bench at five corners; project row headroom_mismatch (8 seeds at ss_cold) | 60.41 mV at ss_cold, met and above the 50 mV asked (M16 105.7 mV; least now M22, M35, M22B at 60.4-60.8 mV), `signoff sim signoff/cascodeladder.toml headroom --corner ss_cold --samples 0`; headroom_mismatch 29.86 mV at its worst seed (sample 2, the OTA's MBC in I5, not the bias cell), met, `... headroom --corner ss_cold --samples 8 -j 2`; lead_settle, lead_pm, lead_pm_ends, stab, ac (tt, ff_cold) and startup rerun and met (figures and commands in docs/failures.md). 58.8 / 34.9 mV at 71b5d7b before the replica of eight units |
 | R18 | The startup bench's operating point came through ngspice's transient fallback | Every case from 0 V on every node with the supplies ramped (uic); outputs held at a rail by switches until release | startup bench at five corners | No fallback note; cm_err_mv 14.3 mV worst (ss_cold), met |
 | R19 | The lead followed only the poly resistors: slow at -40 C with 1.98 V sank the last lobe (atten20 40.9 dB), fast at 85 C with 1.62 V peaked it (ripple 3.15 dB); the ac bench's last peak read the first ripple peak | The replica centred on the OTAs' sensed output common mode (vcmr), most of its reference the vlead pair's built-in offset, which rises with temperature as the OTAs' 1/gm does; the last lobe measured by benches/lobe.inc | ac bench at five corners and project rows atten20, edge and ripple (stretch) at both supply crossings, and edge at both room-temperature crossings | Met: edge 9.88-10.21 MHz at the corners, 10.01 and 9.91 MHz at the supply crossings, 10.26 and 9.95 MHz at the room-temperature crossings, ripple at most 1.22 dB everywhere (.ci/run at 71b5d7b); attempts in docs/failures.md |
 

@@ -130,10 +130,10 @@ Review of the first circuit (R13-R19)
      - stab bench: lead_pm_deg broken at the bias cell's replica_gate pin; project rows lead_pm and lead_pm_slow_high_vdd, at least 60 deg; tran bench: lead_err_mv at the first release, project row lead_settle
      - lead_pm 78.2 deg (ff_hot), 80.3 (ff_cold), 97.9 (ss_cold), 97.0 at slow, -40 C, 1.98 V; lead_settle -1.68 to +1.03 mV at the five corners, met, after the Miller capacitor was put behind a switch held at vdda in power-down (a4a6162; ``signoff sim ... tran`` and ``stab --samples 0`` at 674fcca; six attempts in doc/failures.md)
    * - R17
-     - Headroom 15 mV at ss_cold, at the vlead amplifier's tail
-     - Tail in two 10 uA halves of W 60 against the W 120 diode; lvt pair L 2 (W 40 each, M23 W 72 since R19)
+     - Headroom 15 mV at ss_cold, at the vlead amplifier's tail; after the replica of eight units 40.05 mV, at M16 under the pfet diode M17
+     - Tail in two 10 uA halves of W 60 against the W 120 diode; lvt pair L 2 (W 40 each, M23 W 72 since R19); the replica loop's pfet mirror (M17-M20, M33) at half the current density in the same gate area, eight units of 5.66/2.83 (doc/failures.md, R17)
      - headroom bench at five corners; project row headroom_mismatch (8 seeds at ss_cold)
-     - 58.8 mV at ss_cold and 34.9 mV at the worst seed, met (.ci/run at 71b5d7b)
+     - 60.41 mV at ss_cold, met and above the 50 mV asked (M16 105.7 mV; least now M22, M35, M22B at 60.4-60.8 mV), ``signoff sim signoff/cascodeladder.toml headroom --corner ss_cold --samples 0``; headroom_mismatch 29.86 mV at its worst seed (sample 2, the OTA's MBC in I5, not the bias cell), met, ``... headroom --corner ss_cold --samples 8 -j 2``; lead_settle, lead_pm, lead_pm_ends, stab, ac (tt, ff_cold) and startup rerun and met (figures and commands in doc/failures.md). 58.8 / 34.9 mV at 71b5d7b before the replica of eight units
    * - R18
      - The startup bench's operating point came through ngspice's transient fallback
      - Every case from 0 V on every node with the supplies ramped (uic); outputs held at a rail by switches until release

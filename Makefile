@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG  := signoff/cascodeladder.toml
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted
+.PHONY: all netlist schematics rtl model model-params model-step ladder unit typical wake-phases trimfit signoff test clean layout layout-plot extracted
 
-all: schematics netlist rtl layout extracted
+all: schematics netlist rtl model layout extracted
 
 # the OTA's schematic is typed out from a device table; signoff's rebuilt check compares it
 schematics: build/gen/ota.sch
@@ -30,6 +30,34 @@ rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the real-number model with its sequencer: compiled in Icarus, linted by Verilator (-Wall,
+# no waiver in the model; the measuring bench waives one ZERODLY on its computed delay)
+MODEL_SOURCES := rtl/wake_seq.sv model/cascodeladder_model.sv
+model: build/model/model_measure.vvp
+
+build/model/model_measure.vvp: $(MODEL_SOURCES) tb/model_measure.sv
+	@mkdir -p build/model
+	verilator --lint-only -Wall --timing $(MODEL_SOURCES) --top-module cascodeladder_model
+	verilator --lint-only -Wall --timing $(MODEL_SOURCES) tb/model_measure.sv --top-module model_measure
+	iverilog -g2012 -o $@ $(MODEL_SOURCES) tb/model_measure.sv
+
+# the model's parameter files of the five corners, from the model bench's block runs, into
+# build/model/CORNER/ for chip simulations (+cascodeladder_params=...)
+MODEL_RUNS := build/signoff/cascodeladder.sim.model/spec/model
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model-params: all
+	rm -rf $(MODEL_RUNS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 > build/model/params.log 2>&1 || { tail build/model/params.log; exit 1; }
+	for corner in $(CORNERS); do \
+	  mkdir -p build/model/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/cascodeladder_model.par build/model/$$corner/ || exit 1; \
+	done
+
+# the model's edge at three steps on the typical corner's parameters (the step's error)
+model-step: model-params
+	tclsh benches/model.tcl -steps build/model/tt/cascodeladder_model.par \
+	  $$(sed -n 's/^trim_code = //p' $(MODEL_RUNS)/tt/command.log) 0.5 1 2
 
 # the OTA drawn in Magic, in batch; Magic exits 0 after a script error, so the log and the
 # GDS (written last) decide

@@ -191,3 +191,27 @@ With it (the netlist of this note's commit):
 - vlead's static value does not move, as no device carries a DC current it did not carry before: the operating point on the scratch loop bench with signoff/cascodeladder.toml's cells (the drawn OTA) reads vlead 1.404674, 1.412370, 1.332188, 1.486416 and 1.387081 V at tt, ss_cold, ss_hot, ff_cold and ff_hot before and after, within 0.7 uV (M39's leakage into cb at ff_hot), and 1.581806 V at ss_cold with 1.98 V; the analog supply current at the operating point is the same to 1 nA.
 - `signoff sim signoff/cascodeladder.toml ac --samples 0`, one command a point (the five corners at their own vdda, ss_cold at 1.98 V, ff_hot at 1.62 V, ss_hot at 27 C and 1.98 V, ff_hot at 27 C and 1.62 V): edge 9.81-10.25 MHz, atten20 53.95-56.68 dB, every point met; ff_hot at 1.62 V reads ripple 1.580 dB and at 27 C 1.516 dB (stretch rows), the same as before the change (1.580 and 1.516 dB, the same commands on the previous bias cell).
 - headroom 58.89 mV at ss_cold; pd 0.0303 uA at ff_hot (0.0303 before); startup cm_err_mv 1.09-14.1 mV at the five corners.
+
+## Model: RK4 in Icarus too slow for the bench
+
+The first model integrated its six states by RK4 at 1 ns, solving the phase terms' coupled derivatives by elimination at each of the five evaluations a step. In Icarus that cost 1.75 ms a step: three stepped-sine points of 4 us took 21 s, and the edge search (about 150 points) would have taken twenty minutes a corner.
+Icarus runs about one real multiply-add a microsecond, so the fix was fewer operations a step: the linear part is now discretised exactly for the step (exp(A h) and its two input integrals by series, once per code and set of shorts), with the cubic term as a second input, predicted and corrected once. A step costs about 0.2 ms, and the step can be 2 ns, since the step's only error on the linear response is the input's linear interpolation: `tclsh benches/model.tcl -steps` on the typical parameters read the edge 0.014% lower at 2 ns than at 0.5 ns.
+
+## Model bench: the DC sweep past the rails took ten minutes
+
+I6's large-signal transfer was first a DC sweep of 321 points to ±0.8 V at its input; every point past the rails needed gmin stepping (184 of them), and the sweep ran ten minutes at tt. The rails now come from 19 points from -0.45 to 0.45 V, six of them in saturation.
+
+## Model bench: a cubic term from the DC transfer read IM3 at -112 dBc
+
+The first cubic term came from the DC transfer of I6 closed by its damping resistor (`signoff sim signoff/cascodeladder.toml model --corner tt` at that stage: cubic -4.1e-5 /V², model IM3 -112.3 dBc). At DC the output stage sits inside the OTA's whole DC loop gain, far more than the loop gain at the 3 to 6 MHz of the IM3 products, so the figure said nothing about in-band distortion.
+The cubic term now comes from two tones at 4 and 5 MHz through I6 in its own network, each 0.25 V peak at its output, from the products at 3 and 6 MHz; the DC sweep is kept for the rails only. The same run then read I6's own IM3 at -86.3 dBc, and the model's at -93.1 dBc.
+
+## Model bench: the two tones started at their peaks
+
+The two-tone transient on I6 first started both tones at a peak (cosine phase), so the operating point held the input at its peak, 0.5 V at I6's output, while the signal averages zero. The first microsecond after 0.5 us then read products of -50.7 dBc at 1 MHz and -56 to -60 dBc at 2, 3, 6, 8 and 9 MHz, and the next microsecond 8 dB lower: the bias lines were still settling from the shifted operating point.
+Both tones now start at zero phase. The same record, 0.5-1.5 us, then reads -135 dBc at 1 MHz and IM3 -86.3 dBc at 6 MHz, the same to 0.03 dB as 1.5-2.5 us.
+
+## Model bench: stepped sine not settled past the edge
+
+The stepped sine checks each point by fitting the two halves of its record apart. With 2 us of settling and a bound of 0.002 dB between the halves, the tt run stopped at 8.3 MHz (0.0027 dB), and with 0.01 dB at 11.2 MHz (0.011 dB), where the gain is already falling and a fixed residue of the last point's transient weighs more in decibels.
+The bound is now on the halves' difference against the input amplitude (0.1%, 0.009 dB where the gain is one, near the edge), and each point settles for 2.5 us; the tt run at 2 us read a worst of 0.049%.

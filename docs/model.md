@@ -1,0 +1,127 @@
+# Real-number model
+
+`model/cascodeladder_model.sv` is the filter's view for the radio's chip simulations. It
+reads as the leapfrog's state equations, with every number taken from a parameter file
+that the model bench writes from transistor-level block runs at one corner. The real
+sequencer (`rtl/wake_seq.sv`) is instantiated inside it, so the power states and `ready`
+follow the same counts as the macro.
+
+## State equations
+
+Each integrator i = 1..6 has a state x_i and an output voltage v_i (differential, volts):
+
+    tau_i(k) dx_i/dt = sum_j w_ij v_j + b_i u - loss_i(k) x_i
+    v_i = x_i + cubic x_i^3 - lag_i(k) dx_i/dt
+
+with u = inp - inn and k the trim code in force. The weights w_ij and b_i are the
+synthesis's resistor ratios (design/ladder.tcl), signs included, each relative to the
+integrator's principal input: the input from its forward neighbour, or the filter input for
+I1. tau_i(k) is the time constant seen on that input, in place; loss_i(k) is the integrator's
+loss from the OTA's finite gain; lag_i(k) is the net excess phase, a lag of omega lag_i
+radians (negative for a net lead). These three are fitted per integrator and code. The
+tracking lead cancels most of the OTA's lag, so what the model carries is the residual: at
+the selected codes of the five corners, from a net lead of 8.7 ps (0.03 deg at 10 MHz, I3 at
+ff_cold) to a lag of 84.7 ps (0.30 deg, I5 at ss_hot).
+
+The states are held within the rails (the OTA output cannot pass them) and a shorted
+integrator's state is zero. The output pins are `outp = vcm + v_6/2`, `outn = vcm - v_6/2`.
+
+## Pins and power states
+
+| pin | type | function |
+|---|---|---|
+| inp, inn | input real | differential input (V) |
+| outp, outn | output real | differential output (V), on vcm |
+| vcm | output real | common-mode reference, the corner's measured value; 0 when off |
+| code[3:0] | input logic | trim code, sampled every step; unknown while on is fatal |
+| pd | input logic | power-down, 1 = off; unknown counts as off |
+| clk, rst_n | input logic | sequencer clock (20 MHz) and reset |
+| ready | output logic | from wake_seq, 1 once the wake-up sequence has ended |
+
+| state | condition | integrators | outputs |
+|---|---|---|---|
+| off | pd = 1 | states zero | both at the input's common mode, vcm = 0 |
+| precharge | pd = 0, every short high | states zero | vcm |
+| release | some integrators released | shorted ones held at zero | filtering |
+| on | ready = 1 | all free | filtering |
+
+## Parameters and use
+
+The parameter file is named by the parameter `PARAMS` or by `+cascodeladder_params=PATH`;
+a missing, short or garbled file stops the simulation with `$fatal`. `make model-params`
+runs the model bench at the five corners and copies each corner's file to
+`build/model/CORNER/cascodeladder_model.par`. The file holds the corner's name, vcm, the
+rail, the cubic term, the weights and one row per integrator and code (tau, loss, lag in
+seconds).
+
+The model steps at `STEP_NS` (default 2 ns). Its linear part is discretised exactly for the
+step, with the input linear between samples, and the cubic term rides on it as a second
+input, predicted and then corrected once. The step's error on the edge comes only from the
+input's linear interpolation (a gain of sinc^2(f h), 0.011 dB at 10 MHz for 2 ns).
+
+The model is compiled by Icarus (`iverilog -g2012`) and linted by
+`verilator --lint-only -Wall --timing` with no warning and no waiver (`make model`). Its
+measuring bench, `tb/model_measure.sv`, waives one ZERODLY on the delay that aligns it half a
+step after the model's steps.
+
+## The model bench
+
+`benches/model.tcl` is the command bench `model` of `signoff/cascodeladder.toml`. At the
+corner it is run at, it:
+
+1. runs the trim search on the released filter (benches/trim.inc, bisection) and takes the
+   transistors' edge at the chosen code;
+2. opens the ladder (benches/model_decks.tcl writes it from spice/cascodeladder.sp): every
+   ladder resistor is driven from its own bench source at vcm, and a copy of it loads its
+   source integrator's output, so each OTA sees its own resistors and loads as in the filter
+   (I6 its 1 pF); a 1 GH inductor from each output to the input it closes onto holds the
+   operating point and is open at every frequency swept. An AC run at each of the sixteen
+   codes drives each integrator's principal input, and the fit (benches/model_fit.tcl)
+   solves s/H = (j w tau + loss)/(1 - j w lag) by least squares from 2 to 20 MHz;
+3. closes I6 by its damping resistor and drives it with two tones at 4 and 5 MHz, each
+   0.25 V peak at its output, for the cubic term, then sweeps it at DC past its rails;
+4. writes the parameter file, compiles the model in Icarus, and measures the model's edge by
+   a stepped sine (each tone settles 2.5 us, its amplitude is a sine fit over 0.5 us, and a
+   record whose halves differ by more than 0.1% of the input fails the run) with the ac
+   bench's definition and search: the DC gain, 100 points a decade from 2 to 20 MHz, then 21
+   points over 4% around the last fall through the DC gain;
+5. runs two tones at 4 and 5 MHz, each 0.25 V peak at the output (1 Vppd together), for
+   10 us after 5 us of settling. All of 3, 4, 5 and 6 MHz lie on bins of the record, so the
+   rectangular window leaks nothing; the same record with the cubic term set to zero reads
+   the floor (`im3_floor_dbc`).
+
+It prints `edge_err_pct`, the magnitude of the model's edge error against the transistors'
+edge, which the row model_edge reads, and `edge_err_signed_pct` beside it; `im3_dbc` is the
+worst product against the smaller tone, which the stretch row im3 reads.
+
+The known answers of the fit, the cubic term, the DFT, the sine fit and the edge search are
+in `tests/model_fit.test`; `tests/model.test` holds the model's response against its own
+equations solved in the test, and the parameter file's checks.
+
+## Limits of the model
+
+The weights are the synthesis's, not measured, so the model bench holds the netlist's
+resistors to the synthesis as well (the fault `ladder_resistor_digits` swaps two digits of
+one pair's length; the trim hides it from the edge row, the model does not). The cubic term
+is one memoryless coefficient from I6, applied to all six integrators; the transistors'
+distortion depends on frequency, and the two-tone run on I6 sets the coefficient at the
+IM3 frequencies of the specification. The model has no noise, no offset and no supply
+dependence; the bias, CMFB and vlead settling of the wake-up is instantaneous in it.
+
+## Results
+
+`signoff sim signoff/cascodeladder.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`
+(the drawn OTA in all six integrators, the other cells schematics; the figures are the
+model's against the transistors' from the same run):
+
+| corner | code | transistors' edge (MHz) | model's edge (MHz) | edge_err_signed_pct | im3_dbc (model) | IM3 of I6 alone, transistors (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 7 | 9.9593 | 9.9721 | +0.129 | -93.09 | -86.32 |
+| ss_cold | 2 | 10.187 | 10.197 | +0.094 | -86.15 | -80.81 |
+| ss_hot | 1 | 10.066 | 10.081 | +0.141 | -88.78 | -83.25 |
+| ff_cold | 15 | 10.248 | 10.259 | +0.102 | -94.04 | -86.75 |
+| ff_hot | 14 | 9.9184 | 9.9372 | +0.189 | -96.58 | -87.18 |
+
+The integrator fit's worst misfit over 2-20 MHz, codes and integrators was 0.075 deg and
+0.61% (ss_hot); the IM3 floor of the record (cubic term zero) read -210 to -234 dBc; the
+stepped sine's worst settling residue was 0.011% of the input (ss_hot).

@@ -242,20 +242,21 @@ proc model::measure {parameters code frequencies} {
     gains [simulate sweep$runs $parameters $code $blocks]
 }
 
-# Two tones at 4 and 5 MHz, each 0.25 V peak at the output (1 Vppd together), on a record of
-# 10 us after 5 us of settling: 3, 4, 5 and 6 MHz all lie on its bins, so the rectangular
-# window leaks nothing. The same record with the cubic term set to zero (im3_floor_dbc)
-# reads the floor that settling and leakage leave: -221 dBc at tt.
-proc model::im3 {name parameters code} {
+# Two tones at f1 and f2 (4 and 5 MHz for the row), each 0.25 V peak at the output (1 Vppd
+# together), on a record of 10 us after 5 us of settling: on a 1 MHz grid the tones and
+# their products all lie on the record's bins, so the rectangular window leaks nothing. The
+# same record with the cubic term set to zero (im3_floor_dbc) reads the floor that settling
+# and leakage leave: -221 dBc at tt.
+proc model::im3 {name parameters code {f1 4e6} {f2 5e6}} {
     set levels {}
-    foreach point [measure $parameters $code {4e6 5e6}] {
+    foreach point [measure $parameters $code [list $f1 $f2]] {
         lappend levels [expr {0.25 / pow(10, [lindex $point 1] / 20.0)}]
     }
-    set blocks [list [list 4e6 [lindex $levels 0] 5e6 [lindex $levels 1] 5000 10000]]
+    set blocks [list [list $f1 [lindex $levels 0] $f2 [lindex $levels 1] 5000 10000]]
     set block [lindex [simulate $name $parameters $code $blocks] 0]
     set samples [dict get $block samples]
     set step [dict get $block step]
-    list [modelfit::im3_dbc $samples $step 4e6 5e6] [modelfit::dft_amplitude $samples $step 4e6]
+    list [modelfit::im3_dbc $samples $step $f1 $f2] [modelfit::dft_amplitude $samples $step $f1]
 }
 
 proc model::main {} {
@@ -346,9 +347,32 @@ proc model::steps {parameters code steps} {
     }
 }
 
+# IM3 over the band from one parameter file, tones 1 MHz apart from 2 + 3 to 8 + 9 MHz, as
+# a table: tclsh benches/model.tcl -im3band PARAMETERS CODE
+proc model::im3_band {parameters code} {
+    set folder [file normalize [file join build model im3band]]
+    file mkdir $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set sources {}
+    foreach file {rtl/wake_seq.sv model/cascodeladder_model.sv tb/model_measure.sv} { lappend sources [file join $deck::root $file] }
+    variable step_ns
+    exec iverilog -g2012 -P model_measure.STEP_NS=$step_ns -o [file join $folder model.vvp] {*}$sources 2>@1
+    variable runs 0
+    variable settle_worst 0.0
+    puts "| tones (MHz) | products (MHz) | IM3 (dBc) |"
+    puts "|---|---|---|"
+    for {set f 2} {$f <= 8} {incr f} {
+        set f2 [expr {$f + 1}]
+        lassign [im3 twotone$f [file normalize $parameters] $code ${f}e6 ${f2}e6] dbc
+        puts [format "| %d + %d | %d, %d | %.2f |" $f $f2 [expr {$f - 1}] [expr {$f + 2}] $dbc]
+    }
+}
+
 if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} {
     if {[lindex $::argv 0] eq "-steps"} {
         model::steps [lindex $::argv 1] [lindex $::argv 2] [lrange $::argv 3 end]
+    } elseif {[lindex $::argv 0] eq "-im3band"} {
+        model::im3_band [lindex $::argv 1] [lindex $::argv 2]
     } elseif {[catch model::main message]} {
         puts stderr "model: $message"
         exit 1

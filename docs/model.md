@@ -57,7 +57,10 @@ seconds).
 The model steps at `STEP_NS` (default 2 ns). Its linear part is discretised exactly for the
 step, with the input linear between samples, and the cubic term rides on it as a second
 input, predicted and then corrected once. The step's error on the edge comes only from the
-input's linear interpolation (a gain of sinc^2(f h), 0.011 dB at 10 MHz for 2 ns).
+input's linear interpolation (a gain of sinc^2(f h), 0.011 dB at 10 MHz for 2 ns). On the
+typical corner's parameters at code 7, `tclsh benches/model.tcl -steps
+build/model/tt/cascodeladder_model.par 7 0.5 1 2` (the recipe of `make model-step`) read the
+model's edge at 9.97353, 9.97324 and 9.97210 MHz: the 2 ns step reads it 0.014% low.
 
 The model is compiled by Icarus (`iverilog -g2012`) and linted by
 `verilator --lint-only -Wall --timing` with no warning and no waiver (`make model`). Its
@@ -125,3 +128,8 @@ model's against the transistors' from the same run):
 The integrator fit's worst misfit over 2-20 MHz, codes and integrators was 0.075 deg and
 0.61% (ss_hot); the IM3 floor of the record (cubic term zero) read -210 to -234 dBc; the
 stepped sine's worst settling residue was 0.011% of the input (ss_hot).
+
+IM3 over the band, tones 1 MHz apart from 2 + 3 to 8 + 9 MHz at each corner, is in
+docs/model_im3_band.md (`make model-im3-band`, on the parameter files of the run above):
+the worst is -70.5 dBc at ss_cold for 8 + 9 MHz, whose upper product falls at 10 MHz, on the
+edge. No linearity sweep of the model was made.

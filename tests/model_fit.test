@@ -100,6 +100,24 @@ test cubic-both-signs {the cubic term with its sign, and IM3 in dBc} -body {
     return $out
 } -result {within -60.54 within -60.58}
 
+# tones of 0.25 and 0.2 V, products of 1e-4 and 3e-5 V: the worst product against the
+# smaller tone is -66.02 dBc, whichever tone and product is the larger
+proc planted {t1 t2 low high} {
+    set samples {}
+    for {set n 0} {$n < 10000} {incr n} {
+        set t [expr {$n * 1e-9}]
+        lappend samples [expr {$t1 * cos(2 * $::pi * 4e6 * $t) + $t2 * cos(2 * $::pi * 5e6 * $t + 1) \
+            + $low * cos(2 * $::pi * 3e6 * $t + 2) + $high * cos(2 * $::pi * 6e6 * $t - 2)}]
+    }
+    return $samples
+}
+
+test im3-worst {the larger product against the smaller tone, in both orders} -body {
+    lmap args {{0.25 0.2 1e-4 3e-5} {0.2 0.25 3e-5 1e-4}} {
+        format %.2f [modelfit::im3_dbc [planted {*}$args] 1e-9 4e6 5e6]
+    }
+} -result {-66.02 -66.02}
+
 test im3-floor {two pure tones on the record's bins leave no product} -body {
     expr {[modelfit::im3_dbc [two_tones 0] 1e-9 4e6 5e6] < -200}
 } -result 1

@@ -104,8 +104,12 @@ equations solved in the test, and the parameter file's checks.
 ## Limits of the model
 
 The weights are the synthesis's, not measured, so the model bench holds the netlist's
-resistors to the synthesis as well (the fault `ladder_resistor_digits` swaps two digits of
-one pair's length; the trim hides it from the edge row, the model does not). The cubic term
+resistors to the synthesis as well. The fault `ladder_resistor_digits` swaps two digits of
+the length of the pair into I3 from I4 (15.69 for 51.69 um): the trim retunes the
+transistors' edge to 10.11, 10.17 and 9.92 MHz at tt, ss_cold and ss_hot, where the edge row
+would pass, and runs out of codes at the fast corners (12.97 and 12.13 MHz at code 15); the
+model's edge reads 21.3 to 21.5% below the transistors' at all five corners (the faulted
+runs of `signoff run signoff/cascodeladder.toml --only faults -j 2`). The cubic term
 is one memoryless coefficient from I6, applied to all six integrators; the transistors'
 distortion depends on frequency, and the two-tone run on I6 sets the coefficient at the
 IM3 frequencies of the specification. The model has no noise, no offset and no supply

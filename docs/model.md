@@ -25,6 +25,8 @@ ff_cold) to a lag of 84.7 ps (0.30 deg, I5 at ss_hot).
 
 The states are held within the rails (the OTA output cannot pass them) and a shorted
 integrator's state is zero. The output pins are `outp = vcm + v_6/2`, `outn = vcm - v_6/2`.
+The input enters I1 through a crossed resistor pair, as in the netlist, so the model's DC
+gain is -1: 0 dB, inverting.
 
 ## Pins and power states
 
@@ -47,6 +49,13 @@ integrator's state is zero. The output pins are `outp = vcm + v_6/2`, `outn = vc
 
 ## Parameters and use
 
+In a chip simulation the model is instantiated like the macro, for example
+
+    cascodeladder_model #(.PARAMS("build/model/tt/cascodeladder_model.par")) filter_i (
+      .inp(mixer_ip), .inn(mixer_in), .outp(adc_ip), .outn(adc_in), .vcm(filter_vcm),
+      .code(trim_code), .pd(filter_pd), .clk(clk_20m), .rst_n(rst_n), .ready(filter_ready));
+
+and compiled with rtl/wake_seq.sv beside it.
 The parameter file is named by the parameter `PARAMS` or by `+cascodeladder_params=PATH`;
 a missing, short or garbled file stops the simulation with `$fatal`. `make model-params`
 runs the model bench at the five corners and copies each corner's file to

@@ -226,3 +226,27 @@ What was tried on copies of the ac deck at ff_cold (a scratch folder, not kept):
 Fix, with what the operating point costs left as it is: KLU for every simulation (signoff/cascodeladder.toml and signoff/ota.toml, [spice] options); the ac bench at ff_cold then read its sixteen codes' edges and lobes as before to within 2e-5 (run 20a7d91's `signoff sim ... ac --corner ff_cold`, against the CI run of 61428ac). The benches that keep no per-code table bisect the codes (benches/trim.inc): four sweeps instead of up to sixteen, the same code (tests/trim_search.test: bisect-code, and bisect-gap for a code with no edge). A new band bench (benches/band.sp: the trim search and the response at the chosen code, no table) serves the rows that judge one die at its own code, the edge under mismatch and the crossings of process, supply and temperature; the ac bench keeps the five corners, its table and the half-steps. A psrr seed at ff_cold then took 45-64 s against 163-329 s, and the stab bench at ff_cold 316 s against 475 s (both beside other runs).
 
 After those changes the stab bench stood alone at the end of the run: 421 s for slow at -40 C on a lightly loaded machine (run of 7aca710's stab bench, `signoff sim ... stab --corner ss_cold`), its three codes times six integrators times six probe runs each solving an operating point. The codes 0 and 15 went into a bench of their own, stab_ends (benches/stab_ends.sp; the loops in benches/stab_loops.inc, shared), which signoff runs beside the stab bench: at fast, 85 C the two read every per-code margin of the one bench before to the digit and took 86 and 155 s. The vlead loop's margin, read before as the least over the three codes, is now two project rows, lead_pm at the selected code and lead_pm_ends at codes 0 and 15 (each also at slow, -40 C, 1.98 V).
+
+## Model: RK4 in Icarus too slow for the bench
+
+The first model integrated its six states by RK4 at 1 ns, solving the phase terms' coupled derivatives by elimination at each of the five evaluations a step. In Icarus that cost 1.75 ms a step: three stepped-sine points of 4 us took 21 s, and the edge search (about 150 points) would have taken twenty minutes a corner.
+Icarus runs about one real multiply-add a microsecond, so the fix was fewer operations a step: the linear part is now discretised exactly for the step (exp(A h) and its two input integrals by series, once per code and set of shorts), with the cubic term as a second input, predicted and corrected once. A step costs about 0.2 ms, and the step can be 2 ns, since the step's only error on the linear response is the input's linear interpolation: `tclsh benches/model.tcl -steps` on the typical parameters read the edge 0.014% lower at 2 ns than at 0.5 ns.
+
+## Model bench: the DC sweep past the rails took ten minutes
+
+I6's large-signal transfer was first a DC sweep of 321 points to ±0.8 V at its input; every point past the rails needed gmin stepping (184 of them), and the sweep ran ten minutes at tt. The rails now come from 19 points from -0.45 to 0.45 V, six of them in saturation.
+
+## Model bench: a cubic term from the DC transfer read IM3 at -112 dBc
+
+The first cubic term came from the DC transfer of I6 closed by its damping resistor (`signoff sim signoff/cascodeladder.toml model --corner tt` at that stage: cubic -4.1e-5 /V², model IM3 -112.3 dBc). At DC the output stage sits inside the OTA's whole DC loop gain, far more than the loop gain at the 3 to 6 MHz of the IM3 products, so the figure said nothing about in-band distortion.
+The cubic term now comes from two tones at 4 and 5 MHz through I6 in its own network, each 0.25 V peak at its output, from the products at 3 and 6 MHz; the DC sweep is kept for the rails only. The same run then read I6's own IM3 at -86.3 dBc, and the model's at -93.1 dBc.
+
+## Model bench: the two tones started at their peaks
+
+The two-tone transient on I6 first started both tones at a peak (cosine phase), so the operating point held the input at its peak, 0.5 V at I6's output, while the signal averages zero. The first microsecond after 0.5 us then read products of -50.7 dBc at 1 MHz and -56 to -60 dBc at 2, 3, 6, 8 and 9 MHz, and the next microsecond 8 dB lower: the bias lines were still settling from the shifted operating point.
+Both tones now start at zero phase. The same record, 0.5-1.5 us, then reads -135 dBc at 1 MHz and IM3 -86.3 dBc at 6 MHz, the same to 0.03 dB as 1.5-2.5 us.
+
+## Model bench: stepped sine not settled past the edge
+
+The stepped sine checks each point by fitting the two halves of its record apart. With 2 us of settling and a bound of 0.002 dB between the halves, the tt run stopped at 8.3 MHz (0.0027 dB), and with 0.01 dB at 11.2 MHz (0.011 dB), where the gain is already falling and a fixed residue of the last point's transient weighs more in decibels.
+The bound is now on the halves' difference against the input amplitude (0.1%, 0.009 dB where the gain is one, near the edge), and each point settles for 2.5 us; the tt run at 2 us read a worst of 0.049%.

@@ -10,8 +10,9 @@
 
 .control
 set trim_out = "v(outp) - v(outn)"
-* the codes that dies from the slowest to the fastest corner select, from design/trim_fit.tcl
-set trim_step_from = 1
+* the codes that dies select, from 1.5% slower than the slowest corner to the fastest, from
+* design/trim_fit.tcl: the slowest lie between codes 0 and 1
+set trim_step_from = 0
 set trim_step_to = 15
 set trim_lobes
 .include trim.inc

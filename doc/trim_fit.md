@@ -23,7 +23,7 @@ corner within 3%; slow, code 0 at the slowest corner within 3%; step, every die 
 1.5% slower than the slowest corner to 1.5% faster than the fastest with a code within
 3% (the worst half-step over the codes those dies need, at every corner, or the slowest
 such die's miss at code 0). Under mismatch a die moves its edge about 0.5% (one sigma)
-at the fast end, where code 15 ran out (docs/failures.md), so the search below takes
+at the fast end, where code 15 ran out (doc/failures.md), so the search below takes
 the law with the most fast margin that keeps typ >= 0.3 and step >= 0.2 with the
 plates drawn now, and an edge that falls with the code at every corner.
 

@@ -439,7 +439,7 @@ proc trimfit::main {argv} {
     puts "${spread}% slower than the slowest corner to ${spread}% faster than the fastest with a code within"
     puts "3% (the worst half-step over the codes those dies need, at every corner, or the slowest"
     puts "such die's miss at code 0). Under mismatch a die moves its edge about 0.5% (one sigma)"
-    puts "at the fast end, where code 15 ran out (docs/failures.md), so the search below takes"
+    puts "at the fast end, where code 15 ran out (doc/failures.md), so the search below takes"
     puts "the law with the most fast margin that keeps typ >= $typ_floor and step >= $step_floor with the"
     puts "plates drawn now, and an edge that falls with the code at every corner."
     puts ""

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {integrator capacitor, one side: Cfix + the bits' plates} -200 -200 0 0 0.3 0.3 {}
-T {Law fitted to the five corners' trim tables (design/trim_fit.tcl, docs/trim_fit.md). Bits 0-2 set both the steps at the slowest dies (codes 0-4) and the range above code 1000, which edge_code8 holds at typical: bits 1 and 2 are larger than binary where their steps fall on more capacitance, and bit 3 lies just above bits 0-2, which puts code 0000 at the slowest dies} -200 -250 0 0 0.2 0.2 {}
+T {Law fitted to the five corners' trim tables (design/trim_fit.tcl, doc/trim_fit.md). Bits 0-2 set both the steps at the slowest dies (codes 0-4) and the range above code 1000, which edge_code8 holds at typical: bits 1 and 2 are larger than binary where their steps fall on more capacitance, and bit 3 lies just above bits 0-2, which puts code 0000 at the slowest dies} -200 -250 0 0 0.2 0.2 {}
 T {lvt switches, gates at vlead or at bits that swing 0 to vlead: their on-resistance tracks the bias cell's replica} -200 -160 0 0 0.2 0.2 {}
 T {MIM bottom plates (second terminal) on out, where the OTA output drives their substrate capacitance; top plates on the switch side, toward the summing node} -200 -130 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=out}

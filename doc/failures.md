@@ -88,7 +88,10 @@ The trim law's room, an analysis with no change made (`tclsh design/trim_fit.tcl
 With code 1000 held by the edge_code8 row, code 15's capacitance is C(8) + 7u, and the unit u is held by the slowest dies' half-step, which depends on u over their own capacitance alone. Spending both other margins on the fast end gains at most about 0.8%; a bit 2 of 4u + e (steps of u + e at codes 3-4 and 11-12, where the dies' capacitance is 10% larger) about 0.6% more.
 The spread at ff_cold with attempt 2, about 0.5% sigma from seven seeds, needs 1.5% for three sigma.
 
-The row stays missed; its best figure is the one of the whole run named in signoff/pending.
+Attempt 3, the trim law itself (kept, cfe3c58 merged at 10d075c): the bits scaled off binary, bit 1 2 x 1.025 units, bit 2 4 x 1.056, bit 3 8 x 0.921 (just above bits 0-2 together, so that code 0000 sits at the slowest dies), the fixed part 17.14 units, the switches in proportion; design/trim_fit.tcl searches such laws for the most room at the fast end while code 1000 at typical and the slow end's half-steps keep theirs (doc/trim_fit.md, `make trimfit` at cfe3c58: margins typ 0.32, fast 2.09, slow 6.13, step 0.17%, worst half-step 2.83% at ss_hot codes 0-1). The half-step row now covers codes 0 to 15 (dies down to 1.5% slower than the slowest corner pick code 0).
+Figures on the merge (`signoff sim signoff/cascodeladder.toml band --corner ss_hot,ff_cold --samples 8 -j 4` and `ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3` at e876443): edge_mismatch 9.77 to 10.23 MHz over the 16 seeds, met; edge 9.75 to 10.10 MHz at the five corners (9.75 at ss_hot, the thinnest), edge_code8 9.54 MHz at tt, trim_step 2.82%, atten20 54.9 dB worst, met; the stretch ripple row 1.62 dB at ss_hot (1.53 before), missed as before.
+
+The row is met with attempt 3; the whole run of the clean-clone CI at 10d075c holds the figures the README names.
 
 ## Output offset under mismatch
 

@@ -90,6 +90,23 @@ The spread at ff_cold with attempt 2, about 0.5% sigma from seven seeds, needs 1
 
 The row stays missed; its best figure is the one of the whole run named in signoff/pending.
 
+### Third attempt: the trim law, scaled bits (kept)
+
+Why a binary law runs out: code 1000 is held at typical by edge_code8, and bit 3 adds a constant, so codes 8-15 repeat the steps of codes 0-7 and code 15 is code 1000 plus bits 0-2. Bits 0-2 are also the steps that the slowest dies use at codes 0-4, where the half-step is near 3%; at the top of the range the same steps fall on 30-40% more capacitance and are far below it.
+A scratch run of the five corners at 4c8d1c7 (`signoff sim signoff/cascodeladder.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, the old bank) was fitted by design/trim_fit.tcl, whose step margin now takes the codes of dies from 1.5% slower than the slowest corner (the mismatch spread) to the fastest: the bank read 0.67 (typ), 0.52 (fast), 0.13% (step: 2.87% half-step at ss_hot codes 0-1); the best binary law with typ >= 0.3 and step >= 0.2 (0.702 + 0.0433 k) 1.28% fast; scaled bits 2.09% fast.
+The change (xschem/intcap.sch): bit 1 two plates of 1.025 Cu and bit 2 four of 1.056 Cu, larger than binary because their steps (codes 1-2, 3-4) fall on more capacitance than step 0-1; bit 3 eight plates of 0.921 Cu (7.37 Cu), only 0.10 Cu above bits 0-2 (7.27 Cu), so that code 1000 lies just above code 0111, the whole range above code 1000 is bits 0-2 and code 0 falls at the slowest dies; the fixed part 17.14 Cu (two 21.28 um plates), Cu 107.2 fF (7.17 um). Every switch keeps two devices a plate with W in proportion to its capacitance, corrected for Ron x W (3.1% higher at 2.2 um than at 2.9 um near threshold, operating points of single devices at tt in a scratch deck): 2.35-2.66 um, the fixed part 29 x 2.94 um. A bank holds 3.40 pF of MIM (3.35 pF before), so the estimated bottom-plate load on the OTA output (70 fF, spice/integrator.sp) stands. Code 1000 still centres the filter within edge_code8: its capacitance is 1.051 Cref against 1.047 before. The ac bench's half-step row now starts at code 0, since the slowest dies lie between codes 0 and 1.
+
+A first drawing (not kept) put bit 3 only 0.03 Cu above bits 0-2 (eight plates of 0.912 Cu) with the fixed part 17.21 Cu. `signoff sim signoff/cascodeladder.toml ac --corner ss_hot,ff_cold --samples 8 -j 2 --out build/signoff/em` read all 16 seeds inside (ss_hot 9.728-10.080 MHz, ff_cold 9.874-10.227 MHz), but at ff_cold code 1000 read above code 0111 (12.976 against 12.965 MHz). Fits of 1/f to the four bits on those tables put bit 3's weight in the filter 0.03 Cu below its plates' at ff_cold and bit 2's 0.2% above, where tt agrees with the plates within 0.02%. Bit 3 went to 0.10 Cu above bits 0-2 (0.085 Cu at the low cap setting) and the fixed part 8 fF down to hold code 1000; design/trim_fit.tcl keeps bit 3 at least 0.08 Cu above bits 0-2 at every cap setting.
+
+The kept bank (cfe3c58):
+- `make trimfit` (docs/trim_fit.md, the five corners and the rows' supply and temperature points): edge 9.970 (tt, code 6), 9.846 (ss_cold, 2), 9.746 (ss_hot, 1), 10.091 (ff_cold, 15) and 10.102 MHz (ff_hot, 13); edge_code8 9.532 MHz (9.567 before); trim_step 2.72-2.83%, worst at ss_hot (codes 0-15); atten20 54.88-57.64 dB; slow at 27 C 10.091, slow -40 C at 1.98 V 9.773, fast 85 C at 1.62 V 10.144, slow 27 C at 1.98 V 10.024, fast 27 C at 1.62 V 10.154 MHz. The ripple stretch row reads 1.550 dB at ss_hot (1.535 before) and 1.617 dB at fast 85 C with 1.62 V (1.610 before). The fit's margins: typ 0.32, fast 2.09, slow 6.13, step 0.17% (2.83% half-step at ss_hot codes 0-1).
+- `signoff sim signoff/cascodeladder.toml ac --corner ss_hot,ff_cold --samples 8 -j 2 --out build/signoff/em`: edge_mismatch met, all 16 inside. ss_hot, seeds 1-8: 9.831, 9.852, 10.112 (code 0), 9.866, 9.776, 9.762, 9.768 and 9.789 MHz (code 1 but seed 3); ff_cold, all at code 15: 10.189, 10.211, 9.871, 10.226, 10.126, 10.112, 10.114 and 10.141 MHz. The highest, seed 4 at ff_cold, stands 0.72% inside 10.3 MHz (10.39-10.41 MHz before); the lowest, seed 6 at ss_hot, 0.64% inside 9.7 MHz.
+- `signoff sim signoff/cascodeladder.toml noise --corner tt,ss_hot -j 2 --out build/signoff/em`: 339.9 uVrms at tt (code 6) and 389.1 uVrms at ss_hot (code 1; 394.1 in the whole run of 4725349).
+- `signoff sim signoff/cascodeladder.toml stab --corner ff_hot -j 2 --out build/signoff/em` (code 13): stab_dm 67.19 deg, stab_cm 49.32 deg (67.3 and 49.3 in the whole run of 4725349), lead_pm 77.98 deg (code 15).
+
+What it costs: the slowest corner's own die now lies between codes 0 and 1 (10.313 and 9.746 MHz), so ss_hot reads 2.5% under 10 MHz where it read 10.07 MHz at code 1 before, and the step margin is 0.17% where a die sits midway; code 1000 stands 0.32% inside its row; codes 0111 and 1000 lie 0.2-0.5% apart, one code of sixteen spent on the margin of bit 3. At ff_cold seed 3, whose last lobe sank to 0.21 dB, code 1000 reads 0.24% above 0111: its edge leaves the 1/C law there, and the search takes the nearest code either way.
+The whole run (`signoff run signoff/cascodeladder.toml`) was not made on this bank; signoff/pending still holds the row with the figures of 61428ac.
+
 ## Output offset under mismatch
 
 The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.

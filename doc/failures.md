@@ -88,11 +88,6 @@ The trim law's room, an analysis with no change made (`tclsh design/trim_fit.tcl
 With code 1000 held by the edge_code8 row, code 15's capacitance is C(8) + 7u, and the unit u is held by the slowest dies' half-step, which depends on u over their own capacitance alone. Spending both other margins on the fast end gains at most about 0.8%; a bit 2 of 4u + e (steps of u + e at codes 3-4 and 11-12, where the dies' capacitance is 10% larger) about 0.6% more.
 The spread at ff_cold with attempt 2, about 0.5% sigma from seven seeds, needs 1.5% for three sigma.
 
-Attempt 3, the trim law itself (kept, cfe3c58 merged at 10d075c): the bits scaled off binary, bit 1 2 x 1.025 units, bit 2 4 x 1.056, bit 3 8 x 0.921 (just above bits 0-2 together, so that code 0000 sits at the slowest dies), the fixed part 17.14 units, the switches in proportion; design/trim_fit.tcl searches such laws for the most room at the fast end while code 1000 at typical and the slow end's half-steps keep theirs (doc/trim_fit.md, `make trimfit` at cfe3c58: margins typ 0.32, fast 2.09, slow 6.13, step 0.17%, worst half-step 2.83% at ss_hot codes 0-1). The half-step row now covers codes 0 to 15 (dies down to 1.5% slower than the slowest corner pick code 0).
-Figures on the merge (`signoff sim signoff/cascodeladder.toml band --corner ss_hot,ff_cold --samples 8 -j 4` and `ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3` at e876443): edge_mismatch 9.77 to 10.23 MHz over the 16 seeds, met; edge 9.75 to 10.10 MHz at the five corners (9.75 at ss_hot, the thinnest), edge_code8 9.54 MHz at tt, trim_step 2.82%, atten20 54.9 dB worst, met; the stretch ripple row 1.62 dB at ss_hot (1.53 before), missed as before.
-
-The row is met with attempt 3; the whole run of the clean-clone CI at 10d075c holds the figures the README names.
-
 ### Third attempt: the trim law, scaled bits (kept)
 
 Why a binary law runs out: code 1000 is held at typical by edge_code8, and bit 3 adds a constant, so codes 8-15 repeat the steps of codes 0-7 and code 15 is code 1000 plus bits 0-2. Bits 0-2 are also the steps that the slowest dies use at codes 0-4, where the half-step is near 3%; at the top of the range the same steps fall on 30-40% more capacitance and are far below it.
@@ -102,13 +97,14 @@ The change (xschem/intcap.sch): bit 1 two plates of 1.025 Cu and bit 2 four of 1
 A first drawing (not kept) put bit 3 only 0.03 Cu above bits 0-2 (eight plates of 0.912 Cu) with the fixed part 17.21 Cu. `signoff sim signoff/cascodeladder.toml ac --corner ss_hot,ff_cold --samples 8 -j 2 --out build/signoff/em` read all 16 seeds inside (ss_hot 9.728-10.080 MHz, ff_cold 9.874-10.227 MHz), but at ff_cold code 1000 read above code 0111 (12.976 against 12.965 MHz). Fits of 1/f to the four bits on those tables put bit 3's weight in the filter 0.03 Cu below its plates' at ff_cold and bit 2's 0.2% above, where tt agrees with the plates within 0.02%. Bit 3 went to 0.10 Cu above bits 0-2 (0.085 Cu at the low cap setting) and the fixed part 8 fF down to hold code 1000; design/trim_fit.tcl keeps bit 3 at least 0.08 Cu above bits 0-2 at every cap setting.
 
 The kept bank (cfe3c58):
-- `make trimfit` (docs/trim_fit.md, the five corners and the rows' supply and temperature points): edge 9.970 (tt, code 6), 9.846 (ss_cold, 2), 9.746 (ss_hot, 1), 10.091 (ff_cold, 15) and 10.102 MHz (ff_hot, 13); edge_code8 9.532 MHz (9.567 before); trim_step 2.72-2.83%, worst at ss_hot (codes 0-15); atten20 54.88-57.64 dB; slow at 27 C 10.091, slow -40 C at 1.98 V 9.773, fast 85 C at 1.62 V 10.144, slow 27 C at 1.98 V 10.024, fast 27 C at 1.62 V 10.154 MHz. The ripple stretch row reads 1.550 dB at ss_hot (1.535 before) and 1.617 dB at fast 85 C with 1.62 V (1.610 before). The fit's margins: typ 0.32, fast 2.09, slow 6.13, step 0.17% (2.83% half-step at ss_hot codes 0-1).
+- `make trimfit` (doc/trim_fit.md, the five corners and the rows' supply and temperature points): edge 9.970 (tt, code 6), 9.846 (ss_cold, 2), 9.746 (ss_hot, 1), 10.091 (ff_cold, 15) and 10.102 MHz (ff_hot, 13); edge_code8 9.532 MHz (9.567 before); trim_step 2.72-2.83%, worst at ss_hot (codes 0-15); atten20 54.88-57.64 dB; slow at 27 C 10.091, slow -40 C at 1.98 V 9.773, fast 85 C at 1.62 V 10.144, slow 27 C at 1.98 V 10.024, fast 27 C at 1.62 V 10.154 MHz. The ripple stretch row reads 1.550 dB at ss_hot (1.535 before) and 1.617 dB at fast 85 C with 1.62 V (1.610 before). The fit's margins: typ 0.32, fast 2.09, slow 6.13, step 0.17% (2.83% half-step at ss_hot codes 0-1).
 - `signoff sim signoff/cascodeladder.toml ac --corner ss_hot,ff_cold --samples 8 -j 2 --out build/signoff/em`: edge_mismatch met, all 16 inside. ss_hot, seeds 1-8: 9.831, 9.852, 10.112 (code 0), 9.866, 9.776, 9.762, 9.768 and 9.789 MHz (code 1 but seed 3); ff_cold, all at code 15: 10.189, 10.211, 9.871, 10.226, 10.126, 10.112, 10.114 and 10.141 MHz. The highest, seed 4 at ff_cold, stands 0.72% inside 10.3 MHz (10.39-10.41 MHz before); the lowest, seed 6 at ss_hot, 0.64% inside 9.7 MHz.
 - `signoff sim signoff/cascodeladder.toml noise --corner tt,ss_hot -j 2 --out build/signoff/em`: 339.9 uVrms at tt (code 6) and 389.1 uVrms at ss_hot (code 1; 394.1 in the whole run of 4725349).
 - `signoff sim signoff/cascodeladder.toml stab --corner ff_hot -j 2 --out build/signoff/em` (code 13): stab_dm 67.19 deg, stab_cm 49.32 deg (67.3 and 49.3 in the whole run of 4725349), lead_pm 77.98 deg (code 15).
 
 What it costs: the slowest corner's own die now lies between codes 0 and 1 (10.313 and 9.746 MHz), so ss_hot reads 2.5% under 10 MHz where it read 10.07 MHz at code 1 before, and the step margin is 0.17% where a die sits midway; code 1000 stands 0.32% inside its row; codes 0111 and 1000 lie 0.2-0.5% apart, one code of sixteen spent on the margin of bit 3. At ff_cold seed 3, whose last lobe sank to 0.21 dB, code 1000 reads 0.24% above 0111: its edge leaves the 1/C law there, and the search takes the nearest code either way.
-The whole run (`signoff run signoff/cascodeladder.toml`) was not made on this bank; signoff/pending still holds the row with the figures of 61428ac.
+Merged at 10d075c. Figures on the merge (`signoff sim signoff/cascodeladder.toml band --corner ss_hot,ff_cold --samples 8 -j 4` and `ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3` at e876443): edge_mismatch 9.77 to 10.23 MHz over the 16 seeds, met; edge 9.75 to 10.10 MHz at the five corners (9.75 at ss_hot, the thinnest), edge_code8 9.54 MHz at tt, trim_step 2.82%, atten20 54.9 dB worst, met; the stretch ripple row 1.62 dB at ss_hot (1.53 before), missed as before.
+The clean-clone CI at 10d075c (`.ci/run`, the whole run) met the row; its figures are in doc/results.md.
 
 ## Output offset under mismatch
 

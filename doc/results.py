@@ -49,13 +49,16 @@ def rows(report, name):
     if not spec or "items" not in spec:
         sys.exit(f"results: {report} has no spec check")
     for item in spec["items"]:
+        # the check's own item listing the corners it ran is not a row
+        if item.get("name") == "corners":
+            continue
         yield name, item
     # stretch rows stand among the check's notes: "stretch row NAME, met on ...: TEXT"
     for note in spec.get("notes", []):
         match = re.match(r"^stretch row (\S+), ([^:]*): (.*)$", note)
         if match:
             words = match[2].split()
-            status = {"met": "pass", "missed": "fail"}.get(words[0], " ".join(words[:2]))
+            status = {"met": "pass", "missed": "fail", "measured": "measured, no limit"}.get(words[0], " ".join(words[:2]))
             yield name, {"name": match[1], "status": status,
                          "text": match[3]}
 
@@ -84,6 +87,11 @@ def main():
                 figure, where = text, ""
             else:
                 sys.exit(f"results: row {item.get('name')} of {report} does not parse: {text}")
+            # a row judged on the schematic as well stands twice: NAME and NAME/schematic
+            base, _, view = item["name"].partition("/")
+            if view:
+                item = dict(item, name=base)
+                status = f"{status} on the schematic of the undrawn cells"
             if item["name"] not in table:
                 sys.exit(f"results: row {item['name']} is in no configuration of {name}")
             bench, stretch = table[item["name"]][0].split(".")[0], table[item["name"]][1]

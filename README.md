@@ -24,41 +24,33 @@ schematic-plot`, which xschem/plot.py turns from xschem's SVG into this PNG):
 
 ## Results
 
-Every figure below is from the filter with the **drawn OTA, extracted** (Magic, fingers merged, every parasitic capacitor kept) in all six integrators; intcap, bias, lvlshift and bitdrive are **schematics** (netlisted from xschem, with estimated loads for the banks and the wiring between cells). The figures are those of the whole run at 4725349 (`signoff run signoff/cascodeladder.toml`, build/signoff/cascodeladder/report.json), except the vlead rows, which come from `signoff sim signoff/cascodeladder.toml tran|stab --corner ... --samples 0` at 674fcca after the bias cell's wake fix (a4a6162) and its replica of eight units. Only SIGNOFF PASS is signed off; this state is SIGNOFF OPEN. The clean-clone `.ci/run` at 61428ac (3060 s) met and missed the same rows; its figures after the bias changes: edge 9.92-10.25 MHz, psrr 50.7 dB, lead_pm 78.2 deg, lead_settle -1.68 to +1.03 mV, headroom_mismatch 29.9 mV, edge_mismatch 9.86-10.39 MHz (3 outside), offset -19.3 / +29.0 mV.
+From the clean-clone CI at 10d075c (`.ci/run`, 1879 s, exit 0: `signoff run` on both configurations). Only SIGNOFF PASS is signed off; both configurations print **SIGNOFF OPEN**, and what is open stands in signoff/pending with its reason. Source of each figure: **extracted** = the filter's transistors with the drawn OTA extracted by Magic (every parasitic capacitor) in all six integrators and the other cells (capacitor banks, bias, level shifters, bit drivers) as schematics with estimated wire loads; **model** = the real-number model with parameters from block runs at the same corner; **RTL / flow** = the sequencer in Icarus and through the stock OpenROAD flow. Every row, with its spread and corner: doc/results.md (written by doc/results.py from the run's reports); the datasheet: doc/datasheet.md.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| edge (after trim) | 9.7 to 10.3 MHz | 9.93 to 10.25 | five corners (10.25 at ff_cold) | met |
-| edge_code8 | 9.5 to 10.5 MHz | 9.56 | tt | met |
-| atten20 | at least 45 dB | 53.95 | ff_cold, worst | met |
-| noise | at most 450 uVrms | 394.1 | ss_hot | met |
-| psrr | at least 40 dB | 53.4 | ss_hot seed 2, worst of 8 seeds at 5 corners | met |
-| wake | at most 2 us | 1.54 (4725349); 1.38 to 1.41 (674fcca) | ss_cold | met |
-| pd_current | at most 1 uA | 0.030 | ff_hot | met |
-| power | at most 25 mW | 18.25 | tt | met |
-| func_tt / func | -0.5 to 0.5 dB | 0.19 / 0.20 | tt / ss_hot | met |
-| stab_dm | at least 60 deg | 67.3 | ff_hot | met |
-| stab_cm | at least 45 deg | 49.3 | ff_hot | met |
-| startup | at most 50 mV | 14.1 | ss_cold | met |
-| headroom | at least 0 mV | 58.9 | ss_cold | met |
-| ripple (stretch) | at most 1.5 dB | 1.44 | ss_hot, worst | met |
-| edge_slow_room (project) | 9.7 to 10.3 MHz | 9.85 | slow, 1.62 V, 27 C | met |
-| lead_pm (project) | at least 60 deg | 78.2 (674fcca) | ff_hot; 80.3 at ff_cold, 97.9 at ss_cold (tt, ss_hot not rerun) | met |
-| lead_pm_slow_high_vdd (project) | at least 60 deg | 97.0 (674fcca) | slow, -40 C, 1.98 V | met |
-| lead_settle (project) | within 5 mV | -1.68 to +1.03 (674fcca) | vlead at I6's release, five corners | met |
-| trim_step (project) | at most 3% | 2.71 | ss_hot | met |
-| edge / atten20 at slow, -40 C, 1.98 V (project) | 9.7 to 10.3 MHz / 45 dB | 10.10 / 54.8 | | met |
-| edge / atten20 at fast, 85 C, 1.62 V (project) | 9.7 to 10.3 MHz / 45 dB | 9.96 / 56.2 | | met |
-| ripple at those two crossings (stretch) | at most 1.5 dB | 1.08 / 1.58 | | missed at fast, 1.62 V (stretch) |
-| edge at slow, 27 C, 1.98 V and fast, 27 C, 1.62 V (project) | 9.7 to 10.3 MHz | 9.81 / 9.99 | | met |
-| headroom_mismatch (project) | at least 0 mV | 43.1 | ss_cold seed 4 | met |
-| edge_mismatch (project) | 9.7 to 10.3 MHz | 9.86 to 10.41 | 3 of 16 outside, all ff_cold at code 15 | missed |
-| offset (project) | within 10 mV, 3 sigma | -29.4 / +25.0 | tt, 8 seeds | missed |
-| model_edge, im3, seq_* | | | | not built yet |
+| row | limit | figure (worst) | where | source | status |
+|---|---|---|---|---|---|
+| edge (after trim) | 9.7 to 10.3 MHz | 9.75 to 10.10 | five corners | extracted | met |
+| edge_code8 | 9.5 to 10.5 MHz | 9.54 | tt | extracted | met |
+| atten20 | at least 45 dB | 54.9 | ff_cold | extracted | met |
+| noise | at most 450 uVrms | 389.9 | ss_hot | extracted | met |
+| psrr | at least 40 dB | 50.7 | ss_hot seed 2 of 8, five corners | extracted | met |
+| wake | at most 2 us | 1.43 | ss_hot | extracted | met |
+| pd_current | at most 1 uA | 0.031 | ff_hot, vddd 1.62 | extracted | met |
+| power | at most 25 mW | 18.35 | tt | extracted | met |
+| func_tt / func | -0.5 to 0.5 dB | 0.19 / 0.22 | tt / ss_hot | extracted | met |
+| stab_dm / stab_cm | at least 60 / 45 deg | 67.2 / 49.3 | ff_hot | extracted | met |
+| startup | at most 50 mV | 14.1 | ss_cold | extracted | met |
+| headroom | at least 0 mV | 60.4 | ss_cold | extracted | met |
+| model_edge | at most 3% | 0.18 | ff_hot | model | met |
+| im3 (stretch) | at most -60 dBc | -85.6 | ss_cold | model | met |
+| seq_bench / seq_reset | 0 | 0 / 0 | | RTL | met |
+| seq_route / seq_setup / seq_hold | 0 / >= 0 / >= 0 ns | 0 / 21.96 / 0.11 | slow and fast Liberty, 5% derate | flow | met |
+| ripple (stretch) | at most 1.5 dB | 1.62 | ss_hot | extracted | missed (stretch) |
+| ota_pm (ota configuration) | at least 60 deg | 67.3 | ff_hot | extracted OTA, intcap and bias schematics | open: tool (signoff wants every cell of the bench drawn) |
+| project rows: edge_mismatch, trim_step, lead_pm, lead_pm_ends, lead_settle, headroom_mismatch, crossings of corners | see doc/results.md | 9.77-10.23 MHz; 2.82%; 79.0 / 78.0 deg; -1.57 mV; 29.9 mV; 9.78-10.15 MHz | | extracted | met |
+| offset (project) | within 10 mV, 3 sigma | -19.3 / +29.0 | tt, 8 seeds | extracted | open (four attempts, doc/failures.md) |
+| headroom_corners (project) | at least 0 mV | -14.8 | ss_hot (the OTA's MBA) | extracted | open |
 
-The drawn OTA alone (signoff/ota.toml): DRC 0, LVS match, ota_pm met at the five corners.
-
-What is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
+The drawn OTA alone (signoff/ota.toml): DRC 0, LVS match (52 devices, 12 ports), 114 x 138 um.
 
 ## Using it
 
@@ -70,7 +62,7 @@ Sweep the tone's phase at I1's release over four phases at the five corners, whi
 
     make wake-phases
 
-Refit the trim law: the ac bench's trim tables at the five corners, fitted by design/trim_fit.tcl, which rewrites doc/trim_fit.md with the three margins and the bank's sizes for the best law:
+Refit the trim law: the ac bench's trim tables at the five corners, fitted by design/trim_fit.tcl, which rewrites doc/trim_fit.md with the four margins and the bank's sizes for the best law:
 
     make trimfit
 

@@ -77,8 +77,8 @@ The plan was reviewed before any circuit existed. Each finding below names the t
      - A model without each integrator's phase misses the edge
      - high
      - Per-integrator tau and phase from block runs
-     - model bench
-     - Not built yet (listed)
+     - model bench (benches/model.tcl: each integrator's AC in its own resistor network at every code, I6 with the 1 pF load; tau, loss and lag fitted per integrator and code; tests/model_fit.test)
+     - model_edge 0.09 to 0.18% at the five corners, met (clean-clone CI at 10d075c; doc/model.md)
    * - R12
      - The lead's own pole costs loop phase; the OTA needs margin before the lead
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit existed. Each finding below names the t
      - high
      - Law fitted by design/trim_fit.tcl from the five trim tables (C(0) = 0.710 Cref, unit 0.0421 Cref, fixed part in two plates); the fit finds the spread in the poly resistors and MIM corners, and the offset that the OTAs' finite wt adds is the same at ss_hot and ff_cold (0.026 Cref)
      - tests/trim_fit.test (exact K/(C + a) tables), ``make trimfit`` (doc/trim_fit.md), project row trim_step at five corners
-     - Margins 0.30% each at dbe92f0. Refit on the extracted OTA (doc/trim_fit.md, from the whole run of 4725349): the bank's law keeps 0.62 / 0.47 / 0.29%, the best refit would gain 0.05%, so the bank was not changed; trim_step 2.71% worst, met. Under mismatch the edge at ff_cold leaves the range at code 15 (edge_mismatch, pending; the law's room in doc/failures.md)
+     - Margins 0.30% each at dbe92f0. Refit on the extracted OTA (doc/trim_fit.md, from the whole run of 4725349): the bank's law keeps 0.62 / 0.47 / 0.29%, the best refit would gain 0.05%, so the bank was not changed; trim_step 2.71% worst, met. Under mismatch the edge at ff_cold leaves the range at code 15 (edge_mismatch, pending; the law's room in doc/failures.md) Third attempt on edge_mismatch (cfe3c58): the law with scaled bits (bits 1 and 2 above binary, bit 3 just above bits 0-2, fixed part 17.14 units; design/trim_fit.tcl searches such laws, four margins typ 0.32, fast 2.09, slow 6.13, step 0.17%); the half-step row now from code 0; clean-clone CI at 10d075c: trim_step 2.82%, edge 9.75-10.10 MHz, edge_code8 9.54 MHz, edge_mismatch 9.77-10.23 MHz, all met.
    * - S1
      - A slow die at room temperature lies between the trim law's corner points
      - medium

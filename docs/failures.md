@@ -215,3 +215,8 @@ Both tones now start at zero phase. The same record, 0.5-1.5 us, then reads -135
 
 The stepped sine checks each point by fitting the two halves of its record apart. With 2 us of settling and a bound of 0.002 dB between the halves, the tt run stopped at 8.3 MHz (0.0027 dB), and with 0.01 dB at 11.2 MHz (0.011 dB), where the gain is already falling and a fixed residue of the last point's transient weighs more in decibels.
 The bound is now on the halves' difference against the input amplitude (0.1%, 0.009 dB where the gain is one, near the edge), and each point settles for 2.5 us; the tt run at 2 us read a worst of 0.049%.
+
+## Fault check timed out at two cores
+
+`signoff run signoff/cascodeladder.toml --only faults -j 2 --out build/signoff/faults_model` printed `ERROR faults 0 of 2 items passed, 3760 s`: both faults reported that signoff had not finished after 60 minutes. The fault check first runs the whole specification on a clean copy (every bench, corner and seed), which at two cores took longer than the 60-minute time-out; the faulted model runs themselves had finished (model_edge 21.3 to 21.5% at the five corners).
+The same check from a copy of the configuration with `patience = 3` (build/faults_patience.toml, not committed) printed `PASS faults 2 of 2 items passed, 5218 s`: cmfb_pair_swapped caught by spec:startup (971.85 to 1188 mV), ladder_resistor_digits by spec:model_edge (21.267 to 21.549%). The committed configuration keeps the default patience, as CI runs the check on all eight cores.

@@ -271,3 +271,4 @@ The bound is now on the halves' difference against the input amplitude (0.1%, 0.
 
 `signoff run signoff/cascodeladder.toml --only faults -j 2 --out build/signoff/faults_model` printed `ERROR faults 0 of 2 items passed, 3760 s`: both faults reported that signoff had not finished after 60 minutes. The fault check first runs the whole specification on a clean copy (every bench, corner and seed), which at two cores took longer than the 60-minute time-out; the faulted model runs themselves had finished (model_edge 21.3 to 21.5% at the five corners).
 The same check from a copy of the configuration with `patience = 3` (build/faults_patience.toml, not committed) printed `PASS faults 2 of 2 items passed, 5218 s`: cmfb_pair_swapped caught by spec:startup (971.85 to 1188 mV), ladder_resistor_digits by spec:model_edge (21.267 to 21.549%). The committed configuration keeps the default patience; CI's `signoff run` (make signoff) is given no -j.
+In the whole run the clean copy's spec is the run's own, and the clean-clone CI at 10d075c (`.ci/run`, eight cores) passed the faults check, three of three, in 684 s without more patience; only `--only faults` on few cores meets the time-out.

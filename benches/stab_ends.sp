@@ -1,14 +1,7 @@
 * stab_ends: the stab bench's loops at codes 0 and 15, the ends of the trim range (less and
 * more capacitance on every OTA than the selected code), run beside the stab bench so that
 * the two share the work; a code the trim selects is left to the stab bench
-* Each OTA: differential (broken at its outputs), common mode broken at its outputs (both
-* probes in phase) and at its cmo-cmi join; the bias cell's vlead loop, broken at the
-* replica's gate. benches/margin.inc reads each margin over every unity crossing.
-* The OTA's own CM sense (its 40 kohm resistors) sits inside the OTA on its output node, on
-* the driver's side of the output break: that break opens the ladder's CM path (outputs,
-* feedback network, input CM, the input pair's tail) with the CMFB closed, and the cmo-cmi
-* break opens the CMFB with the ladder's path closed. pm_cm_deg is the least of the two;
-* a break through both at once would need a probe inside the OTA.
+* The loops and where each is broken: benches/stab_loops.inc.
 * Figures: pm_dm_ends_deg, pm_cm_ends_deg, the least margins over the codes run (printed
 * beside the stab bench's rows at the selected code); lead_pm_deg, the vlead loop's least
 * margin over them, and lead_ugf_mhz there; each loop's margin per code, named ..._codeN.

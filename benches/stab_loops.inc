@@ -1,5 +1,13 @@
 * the loops of the stab benches at the codes the deck lists in codes (benches/stab.sp: the
 * selected code; benches/stab_ends.sp: codes 0 and 15); trim.inc has run before
+* Each OTA: differential (broken at its outputs), common mode broken at its outputs (both
+* probes in phase) and at its cmo-cmi join; the bias cell's vlead loop, broken at the
+* replica's gate. benches/margin.inc reads each margin over every unity crossing.
+* The OTA's own CM sense (its 40 kohm resistors) sits inside the OTA on its output node, on
+* the driver's side of the output break: that break opens the ladder's CM path (outputs,
+* feedback network, input CM, the input pair's tail) with the CMFB closed, and the cmo-cmi
+* break opens the CMFB with the ladder's path closed. pm_cm_deg is the least of the two;
+* a break through both at once would need a probe inside the OTA.
 * Middlebrook's double injection: a voltage run gives tv, a current run gives half (the
 * driver's current through the probe per unit injected). An integrator's outputs are its
 * parent's nets oKp, oKn; its OTA drives op, on.

@@ -272,3 +272,11 @@ The bound is now on the halves' difference against the input amplitude (0.1%, 0.
 `signoff run signoff/cascodeladder.toml --only faults -j 2 --out build/signoff/faults_model` printed `ERROR faults 0 of 2 items passed, 3760 s`: both faults reported that signoff had not finished after 60 minutes. The fault check first runs the whole specification on a clean copy (every bench, corner and seed), which at two cores took longer than the 60-minute time-out; the faulted model runs themselves had finished (model_edge 21.3 to 21.5% at the five corners).
 The same check from a copy of the configuration with `patience = 3` (build/faults_patience.toml, not committed) printed `PASS faults 2 of 2 items passed, 5218 s`: cmfb_pair_swapped caught by spec:startup (971.85 to 1188 mV), ladder_resistor_digits by spec:model_edge (21.267 to 21.549%). The committed configuration keeps the default patience; CI's `signoff run` (make signoff) is given no -j.
 In the whole run the clean copy's spec is the run's own, and the clean-clone CI at 10d075c (`.ci/run`, eight cores) passed the faults check, three of three, in 684 s without more patience; only `--only faults` on few cores meets the time-out.
+
+## The noise bench under KLU
+
+With KLU set for every deck (20a7d91), the whole run's noise row gave no value at ss_hot: ngspice 45 stops with "Noise simulation is not (yet) supported with 'option KLU'" (`signoff run signoff/cascodeladder.toml` at 20a7d91, the spec check's error). Cause: the solver option reaches every deck through the configuration's [spice] options. Fix (62ef298): benches/noise.sp sets `.option sparse` after the configuration's options, so its trim search and .noise run on the sparse solver; `signoff sim ... noise --corner tt,ss_hot` then read 339.7 and 395.3 uVrms, the figures of the CI before.
+
+## The OTA's bias mirror out of saturation when hot (open)
+
+The headroom bench at the five corners (run for R17, at a84eb85 and after its fix alike) reads -14.8 mV at slow, 85 C, 1.62 V: the drawn OTA's MBA (pfet_01v8_lvt W 2 L 0.5, 10 uA into the vbnc diode MBN) has too little drain voltage, because MBN is long for a vbnc near 1.2 V and its gate-source voltage grows at the slow corner. The locked headroom row is held at slow, -40 C only, so nothing failed; the project row headroom_corners now holds the other four corners and stands open in signoff/pending. Fix not made yet: it changes the OTA's bias devices and so its layout and extraction.

@@ -5,7 +5,7 @@ differential active-RC leapfrog lowpass with the 1 dB Chebyshev response, its ri
 10 MHz after a 4-bit capacitor trim, 0 dB DC gain, a power-down state and a sequenced wake-up
 with a ready flag. Supplies 1.62-1.98 V (analog and logic independent), -40 to 85 C.
 
-Status: **not signed off**. The last whole run prints SIGNOFF OPEN; what is still open stands in
+Status: **not signed off**. The clean-clone CI at 10d075c (`.ci/run`) prints SIGNOFF OPEN for both configurations; what is still open stands in
 signoff/pending with its reason and best figure (see Results). Only SIGNOFF PASS is signed off.
 
 ## Block diagram
@@ -81,6 +81,8 @@ is [doc/trim_table.md](trim_table.md); the trim law's fit and its margins are
 [doc/trim_fit.md](trim_fit.md).
 
 ![Response](response.png)
+
+The plots on this page are drawn by doc/plots.py (`make plots`) from the data files of the clean-clone CI at 10d075c: transistors, the drawn OTA extracted, the other cells schematics.
 
 ## Noise
 

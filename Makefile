@@ -35,8 +35,8 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the sequencer's self-checking bench and reset test in Icarus, and the stock OpenROAD flow
-# on it (run folder build/seqflow, two cores); signoff runs both as command benches
+# the sequencer's self-checking bench and reset test in Icarus around the model, and the stock
+# OpenROAD flow on it (run folder build/seqflow, two cores); signoff runs both as command benches
 seqbench:
 	tclsh tb/seqbench.tcl
 

@@ -24,17 +24,42 @@ proc model::write {path text} {
     return $path
 }
 
-# the synthesis's resistors: {k j} -> {ohm sign}
-proc model::synthesis {} {
+# the synthesis's printout
+proc model::ladder {} {
+    exec tclsh [file join $deck::root design ladder.tcl]
+}
+
+# the synthesis's resistors from its printout (a new run when none is given):
+# {k j} -> {ohm sign ideal_ohm}, ohm predistorted
+proc model::synthesis {{text ""}} {
+    if {$text eq ""} { set text [ladder] }
     set table [dict create]
-    set text [exec tclsh [file join $deck::root design ladder.tcl]]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s+(\d)\s+(\d|in)\s+[\d.]+\s+([\d.]+)\s+[\d.]+\s+(inverting|direct)\s*$} $line -> k j ohm sign]} {
-            dict set table [list $k $j] [list $ohm [expr {$sign eq "direct" ? 1 : -1}]]
+        if {[regexp {^\s+(\d)\s+(\d|in)\s+([\d.]+)\s+([\d.]+)\s+[\d.]+\s+(inverting|direct)\s*$} $line -> k j ideal ohm sign]} {
+            dict set table [list $k $j] [list $ohm [expr {$sign eq "direct" ? 1 : -1}] $ideal]
         }
     }
     if {[dict size $table] == 0} { error "design/ladder.tcl printed no resistor table" }
     return $table
+}
+
+# Ideal integrators of the synthesis, alike at every code: tau is the ideal resistor of the
+# principal input times Cref, with no loss but the terminations' (in the weights) and no lag.
+proc model::ideal_fits {text} {
+    if {![regexp -line {^integrator capacitor Cref = ([\d.]+) pF a side} $text -> cref_pf]} {
+        error "design/ladder.tcl printed no integrator capacitor"
+    }
+    set resistors [synthesis $text]
+    set fits [dict create]
+    foreach k {1 2 3 4 5 6} {
+        set principal [dict get $modeldecks::principal $k]
+        if {![dict exists $resistors [list $k $principal]]} { error "no synthesis resistor into I$k from $principal" }
+        set tau [expr {[lindex [dict get $resistors [list $k $principal]] 2] * $cref_pf * 1e-12}]
+        foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+            dict set fits $k $code [dict create tau $tau loss 0.0 lag 0.0]
+        }
+    }
+    return $fits
 }
 
 # weights of the state equations, each integrator's relative to its principal input

@@ -5,8 +5,8 @@ Usage: python3 doc/results.py LABEL REPORT [REPORT ...] > doc/results.md
   REPORT  build/signoff/NAME/report.json of `signoff run signoff/NAME.toml`
 Each [[spec]] row of the report becomes a line: its figure as signoff printed it (value, limits,
 corner, spread), its status, and the source of the figure: the drawn OTA extracted with the other
-cells as schematics for the filter's transistor benches, the model for the model bench, RTL and the
-stock flow for the sequencer's. A report that cannot be read, or a row text that does not parse,
+cells as schematics for the filter's transistor benches, the model for the model bench and the
+sequencer's bench, the stock flow for the sequencer's flow. A report that cannot be read, or a row text that does not parse,
 stops the script.
 """
 import json
@@ -16,7 +16,7 @@ import tomllib
 
 SOURCES = {
     "model": "model (real-number SystemVerilog), parameters from block runs at the corner",
-    "seqbench": "RTL in Icarus",
+    "seqbench": "model in Icarus around the RTL sequencer, ideal integrators from the synthesis",
     "seqflow": "gate level, stock OpenROAD flow on sky130hd, slow and fast Liberty",
 }
 TRANSISTORS = "transistors: OTA drawn and extracted, the other cells schematics"

@@ -1,7 +1,13 @@
 `timescale 1ns/1ps
 
-// Self-checking bench and reset test of the wake-up sequencer at 20 MHz
+// Self-checking bench and reset test of the wake-up sequencer at 20 MHz, run around the
+// macro's real-number model, whose pins it also holds to the power states
 module seqbench;
+
+  // Model step 10 ns, not its default 2 ns, to keep the run near 40 s of CPU; no sample falls on a step
+  localparam real StepNs = 10.0;
+  // set by tb/seqbench.tcl to the vcm of the parameter file it writes
+  parameter real VcmOn = 0.0;
 
   // wake-up timeline, in rising edges after pd falls
   localparam int SyncStages      = 2;
@@ -17,19 +23,34 @@ module seqbench;
   localparam int      WatchdogCycles = 20000;
   localparam int      ShownFailures  = 20;
 
+  // driver: a small DC difference on a common mode away from vcm
+  localparam real InputCm   = 0.60;
+  localparam real InputDiff = 0.02;
+  // the ladder's DC gain: 0 dB, inverting
+  localparam real DcGain = -1.0;
+  localparam real Tolerance       = 1.0e-6;
+  localparam real FollowTolerance = 0.01;
+
   // rst_n and pd start low in their declarations, so the device sees no edge of the
   // reset that it could clear its flops on
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       pd = 1'b0;
   logic [3:0] code = 4'b1000;
+  real        difference = InputDiff;
+  real        inp = InputCm + InputDiff / 2;
+  real        inn = InputCm - InputDiff / 2;
+  real        outp;
+  real        outn;
+  real        vcm;
   wire  [5:0] short;
   wire        ready;
 
   // device under test
-  // Bound by pin name: the module comes from tb/seqbench.tcl, where the macro's model
-  // takes wake_seq's place in one line.
-  `DUT dut (.*);
+  cascodeladder_model #(.STEP_NS(StepNs)) dut (.*);
+
+  // the integrators' shorts inside the model, which has no pin for them
+  assign short = dut.short;
 
   always #(Period / 2) clk = ~clk;
 
@@ -49,10 +70,12 @@ module seqbench;
   always @(posedge held) edges = 0;
 
   // check counts
-  typedef enum int {AtOnce, Held, Precharge, Release, Settling, Ready, Moves, Glitch, Checks} check_t;
+  typedef enum int {AtOnce, Held, Precharge, Release, Settling, Ready, Moves, Glitch,
+                    Off, OnVcm, Follows, Checks} check_t;
   string names[Checks] = '{"pd or rst_n at once", "held", "synchronise and precharge",
                            "release I6..I1", "settle count", "ready", "outputs move on an edge",
-                           "one move a sample"};
+                           "one move a sample", "off: vcm 0, outputs at the input's common mode",
+                           "vcm on while pd is low", "output follows the input when ready"};
   int run[Checks];
   int failed[Checks];
   int failures;
@@ -98,6 +121,37 @@ module seqbench;
             $sformatf("short %b ready %b moved %.1f ns after the clock's rise",
                       short, ready, $realtime - last_edge));
 
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // power states at the model's pins
+  // The model moves its pins on its own steps, so each check waits a step after pd moves.
+  realtime pd_moved;
+  always @(pd) pd_moved = $realtime;
+
+  // off at once: a step and a nanosecond after pd rises
+  always @(posedge pd) begin
+    #(StepNs + 1.0);
+    analog();
+  end
+
+  task automatic analog();
+    real common = 0.5 * (inp + inn);
+    real output_diff = outp - outn;
+    if ($realtime - pd_moved < StepNs) return;
+    if (pd)
+      judge(Off, magnitude(vcm) <= Tolerance && magnitude(outp - common) <= Tolerance &&
+                 magnitude(outn - common) <= Tolerance,
+            $sformatf("off: vcm %.6f outp %.6f outn %.6f, input common mode %.6f",
+                      vcm, outp, outn, common));
+    else
+      judge(OnVcm, magnitude(vcm - VcmOn) <= Tolerance, $sformatf("vcm %.6f, on %.6f", vcm, VcmOn));
+    if (!held && edges >= ReadyEdge)
+      judge(Follows, magnitude(output_diff - DcGain * difference) <= FollowTolerance * InputDiff,
+            $sformatf("output %.6f for an input of %.6f", output_diff, difference));
+  endtask
+
   task automatic sample(check_t check);
     logic [6:0] want = expected(edges, held);
     logic [6:0] have = {ready, short};
@@ -109,6 +163,7 @@ module seqbench;
       judge(Glitch, moves[i] <= 1, $sformatf("output bit %0d moved %0d times", i, moves[i]));
       moves[i] = 0;
     end
+    analog();
   endtask
 
   always @(negedge clk) sample(phase(edges, held));
@@ -120,9 +175,13 @@ module seqbench;
     #5;
   endtask
 
+  // the input's sign turns at each power-down
   task automatic raise_pd();
     last_assert = $realtime;
     pd = 1'b1;
+    difference = -difference;
+    inp = InputCm + difference / 2;
+    inn = InputCm - difference / 2;
     #(OutputDelay) sample(AtOnce);
   endtask
 

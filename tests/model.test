@@ -14,28 +14,23 @@ exec iverilog -g2012 -P model_measure.STEP_NS=$step -o [file join $folder model.
     [file join $root rtl wake_seq.sv] [file join $root model cascodeladder_model.sv] \
     [file join $root tb model_measure.sv]
 
-# The synthesis's ladder at Cref = 2.5 pF: each integrator's tau is its principal resistor's
-# ideal value times Cref, the weights the resistor ratios; every code alike.
+# the synthesis's ideal integrators (model::ideal_fits): weights and the six taus
 proc ideal_ladder {} {
-    set text [exec tclsh [file join $::root design ladder.tcl]]
-    set taus {}
-    foreach k {1 2 3 4 5 6} {
-        set principal [dict get $modeldecks::principal $k]
-        if {![regexp -line "^\\s+$k\\s+$principal\\s+(\[\\d.\]+)\\s" $text -> ohm]} { error "no resistor $k $principal" }
-        lappend taus [expr {$ohm * 2.5e-12}]
-    }
-    list [model::weights [model::synthesis]] $taus
+    set text [model::ladder]
+    set fits [model::ideal_fits $text]
+    list [model::weights [model::synthesis $text]] [lmap k {1 2 3 4 5 6} { dict get $fits $k 0 tau }]
 }
 
 proc parameters {name cubic loss lag} {
-    lassign [ideal_ladder] weights taus
-    set fits [dict create]
-    foreach k {1 2 3 4 5 6} tau $taus {
+    set text [model::ladder]
+    set fits [model::ideal_fits $text]
+    foreach k {1 2 3 4 5 6} {
         foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-            dict set fits $k $code [dict create tau $tau loss $loss lag $lag]
+            dict set fits $k $code loss $loss
+            dict set fits $k $code lag $lag
         }
     }
-    model::parameter_file [file join $::folder $name] tt 0.7 2.0 $cubic $weights $fits
+    model::parameter_file [file join $::folder $name] tt 0.7 2.0 $cubic [model::weights [model::synthesis $text]] $fits
 }
 
 # the state equations at j w: (j w tau_i + loss) x_i - sum_j w_ij (1 - j w lag) x_j = b_i u,
@@ -129,6 +124,27 @@ test lag-and-loss {phase terms and losses against the equations} -body {
     }
     list [expr {$worst < 0.005 ? "within" : "off by $worst dB"}] [expr {[equations_db 9.9e6 1e-3 0.3e-9] > 1.5}]
 } -result {within 1}
+
+# Ideal integrators from a hand-written printout at Cref = 2 pF: tau = ideal R of the
+# principal input times Cref (20, 25, 30, 10, 15 and 40 ns), the predistorted column unused.
+proc ideal_case {name} {
+    set fits [model::ideal_fits [deck::read_file [file join $::cases $name]]]
+    set taus [lmap k {1 2 3 4 5 6} { format %.4g [expr {[dict get $fits $k 0 tau] * 1e9}] }]
+    set last [dict get $fits 6 15]
+    list $taus [format %.4g [expr {[dict get $last tau] * 1e9}]] [dict get $last loss] [dict get $last lag]
+}
+
+test ideal-fits {tau from the ideal resistor and Cref, no loss, no lag} -body {
+    ideal_case ladder.txt
+} -result {{20 25 30 10 15 40} 40 0.0 0.0}
+
+test ideal-fits-garbled {a garbled Cref is no capacitor} -body {
+    ideal_case ladder_garbled.txt
+} -returnCodes error -result {design/ladder.tcl printed no integrator capacitor}
+
+test ideal-fits-short {a missing principal resistor fails} -body {
+    ideal_case ladder_short.txt
+} -returnCodes error -result {no synthesis resistor into I6 from 5}
 
 # the parameter file: a missing, short or garbled file stops the model
 proc run_model {parameters} {

@@ -108,7 +108,21 @@ worst product against the smaller tone, which the stretch row im3 reads.
 
 The known answers of the fit, the cubic term, the DFT, the sine fit and the edge search are
 in `tests/model_fit.test`; `tests/model.test` holds the model's response against its own
-equations solved in the test, and the parameter file's checks.
+equations solved in the test, the ideal integrators' time constants, and the parameter
+file's checks.
+
+## The sequencer's bench
+
+The sequencer's self-checking bench and reset test (`tb/seqbench.sv`, the command bench
+`seqbench`, rows seq_bench and seq_reset) run around the model and read its six shorts by the
+hierarchical reference `dut.short`. `tb/seqbench.tcl` writes the model a parameter file from
+the synthesis with ideal integrators, the same at every code. Each time constant is the ideal
+resistor of the principal input times Cref, the only losses are the terminations in the
+weights, and lag and cubic term are zero (vcm 0.72 V, rail 1 V). Besides the sequencer's
+counts the bench holds the pins to the power states. With pd high, vcm is 0 and both outputs
+sit at the input's common mode within one step of the model. With pd low, vcm is at its
+value from the parameter file, and once ready the output is the inverted input within 1%.
+The model steps at 10 ns there, which keeps the run near 40 s of CPU.
 
 ## Limits of the model
 

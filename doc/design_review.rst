@@ -148,3 +148,111 @@ Review of the first circuit (R13-R19)
 
 The statuses of R13, R15, R17-R19 come from the clean-clone run of ``.ci/run`` at 71b5d7b (``signoff run signoff/cascodeladder.toml``, on the schematic filter), except where a row names another run; with the drawn OTA in the filter the whole run of 4725349 met the same rows (README). R15 and R16 stand in the first table.
 
+
+Review of the drawn filter (R20-R27)
+------------------------------------
+
+The review of 8c458aa reran the whole CI on a clean clone and simulated the drawn filter where no row looks. The findings left open here are scheduled in that order: the lead under mismatch and saturation at every corner with the OTA redrawn (R20-R22), then the model held to the transistors (R23, R24, R27).
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R20
+     - Slow process at 1.98 V: one die in eight (seed 3) loses its last ripple lobe, edge 8.80 MHz at -40 C and 8.21 MHz at 85 C, ripple 2.10 dB; the lobe moves 0.07-0.08 dB per mV of the switches' gate drive, which the seeds spread over about 30 mV
+     - high
+     - Shares of the gate drive's spread per device, then the spread or the sensitivity cut (larger devices where the shares are, more overdrive on the switches, or a fixed poly part of the lead)
+     - project rows edge_mismatch at ss_cold and ss_hot with vdd 1.98 and at ff_cold and ff_hot with vdd 1.62, 8 seeds each; the share table in doc/failures.md
+     - Open, not started
+   * - R21
+     - Saturation fails at slow, 85 C: the OTA's MBA -14.8 mV (-72 to -24 mV over 8 seeds), MBC 27.3 mV, MLP/MLN 35.1 mV; at ff_hot MEV/MES 15.3 mV (5.7 mV worst seed); MBA drawn as two 1 um fingers for the schematic's one of 2 um
+     - high
+     - 50 mV designed on every biased device at the five corners; MBA drawn as the schematic's device; the lead refit
+     - project row headroom_corners; headroom rows with 8 seeds at ss_hot and ff_hot
+     - Open, not started: headroom_corners stands in signoff/pending (-14.8 mV at ss_hot)
+   * - R22
+     - The drawn matching is short of the script's claims: MES/MEV 53.7 um apart, MLP/MLN centroids 0.70 um apart, the zp trunk 83 um against 6 um for zn, no substrate tie above the input pair, rings of li1 only
+     - medium
+     - MES/MEV abutted, MLP/MLN on one centroid, each nulling resistor beside its Miller capacitor, trunks mirrored, metal1 over every ring, a substrate ring around the pfet bands
+     - a centroid check of the placed devices in tests/; DRC, LVS; headroom and offset on the redrawn OTA
+     - Open, not started
+   * - R23
+     - The model's IM3 is 15.7 dB better than the transistors' (-93.4 against -77.7 dBc at tt, 4 and 5 MHz), and no single cubic holds at another level
+     - medium
+     - A transistor two-tone bench at tt in CI and the model's nonlinearity fitted to the whole filter
+     - command bench im3_tran; project rows on the model's IM3 within 3 dB of the transistors'
+     - Open, not started
+   * - R24
+     - A parameter file holds only at its own corner: the tt file reads the edge 3.35% high for a die at 1.62 V and 85 C, and a die trimmed at room temperature reads 9.66 MHz hot
+     - medium
+     - The model takes supply and temperature, interpolated over a grid of parameter files; the datasheet's drift table
+     - make model-grid with its committed table of left-out points
+     - Open, not started
+   * - R25
+     - The ota_pm pending row was marked as a fault of the sign-off command, which only does what it documents for a bench with undrawn cells
+     - low
+     - The row's reason says so, with its figure; it stays open until intcap and bias are drawn
+     - signoff/pending, row ota:spec:ota_pm
+     - Done: the row gives 67.3 deg at ff_hot (67.3-81.0 deg over the five corners, clean-clone CI at 10d075c) and no longer starts with 'tool:'
+   * - R26
+     - The sequencer's self-checking bench ran around wake_seq, not around the model as the specification asks
+     - medium
+     - The bench instances cascodeladder_model and reads the shorts through the model's own signal (dut.short), with no new port; tb/seqbench.tcl writes the model a parameter file of ideal integrators from design/ladder.tcl (model::ideal_fits); new checks hold the model's pins to the power states: off gives vcm 0 and the outputs at the input's common mode within one model step, vcm is on whenever pd is low, and once ready the output is the inverted input within 1%
+     - seqbench (rows seq_bench and seq_reset) around cascodeladder_model; the logic fault seq_sync_stage_dropped
+     - Done: failures 0 and x_after_reset 0 (``signoff sim signoff/cascodeladder.toml seqbench --corner tt`` at a1296d3, 37 s of CPU); the fault seq_sync_stage_dropped gives 2038 failures; tests/model.test ideal-fits, ideal-fits-garbled and ideal-fits-short pass
+   * - R27
+     - Near the edge the transistors' IM3 is 25 dB worse than the model's band table (-52.3 dBc at tt for tones at 8 and 9 MHz)
+     - medium
+     - The model held at both tone pairs; the transistors' IM3 over the band in the datasheet; the OTAs' linearity at 10 MHz improved if a design change can
+     - im3_tran at 4+5 and 8+9 MHz at tt; a stretch row near the edge
+     - Open, not started
+
+Review of the I/Q pair's plan (P1-P5)
+-------------------------------------
+
+The pair is not built yet. Its plan was fixed as below before any of it is drawn or simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - P1
+     - 40 dB of image rejection at 3 sigma fails from the ladder's resistors alone (37.4 dB at W 1.41 um)
+     - high
+     - The ladder's resistors at four times their area; the pair's mismatch shares quoted beside the 8-seed figure
+     - iq bench rows at 8 seeds; the share table
+     - Open, not started
+   * - P2
+     - The channel subcircuit holds the bias cell, so two instances cannot share one bias and one vlead
+     - high
+     - A channel core without bias; one bias cell with twelve ib outputs and one vlead for the pair
+     - lead_pm, lead_pm_ends and lead_settle on the pair
+     - Open, not started
+   * - P3
+     - A shared vlead leaves per-channel gate-drive terms (MES/MEV, MBD) worth 32-33 dB with the resistors
+     - high
+     - The unshared gate drive within about 2 mV at 3 sigma a channel
+     - the pair's share table; iq rows
+     - Open, not started
+   * - P4
+     - One code for both channels: Q misses 3% once the channels' edges differ by 0.18% the wrong way
+     - medium
+     - The pair's code chosen from both channels' edges
+     - pair edge rows at ss_hot and ff_cold, 8 seeds
+     - Open, not started
+   * - P5
+     - The pair's runs and a model grid in CI would take it past 30 minutes
+     - medium
+     - The model's grid as a make target; the model's fault on a one-corner row; the pair's extra corners in a make target if needed
+     - CI time printed
+     - The model's fault now targets model_edge_tt (one corner); the rest open

@@ -121,7 +121,7 @@ layout-plot: build/layout/ota.gds
 # venv of build/. PLOT_RUNS is the run's spec folder, PLOT_LABEL names the run in each picture.
 PLOT_RUNS  := build/signoff/cascodeladder/spec
 PLOT_LABEL := signoff run signoff/cascodeladder.toml in $(PLOT_RUNS), tree at $(shell git rev-parse --short HEAD 2>/dev/null)
-PLOTS      := response noise wake
+PLOTS      := response noise wake model
 plots: build/venv/bin/python
 	build/venv/bin/python doc/plots.py $(PLOT_RUNS) "$(PLOT_LABEL)" doc $(PLOTS)
 

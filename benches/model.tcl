@@ -17,6 +17,10 @@ namespace eval model {
     variable settle_ns 2500
     variable record_ns 500
     variable step_ns 2.0
+    # passband points of the plot below the edge search's 2 MHz, equally spaced from 0 Hz,
+    # each on a record of whole periods
+    variable passband {0.5e6 1e6 1.5e6}
+    variable passband_record_ns 2000
 }
 
 proc model::write {path text} {
@@ -58,9 +62,16 @@ proc model::weights {resistors} {
     return $rows
 }
 
-# the transistors: trim search on the released filter, its edge at the chosen code
+# The transistors: trim search on the released filter, its edge at the chosen code, then its
+# gain at that code on the model's frequencies for the datasheet's plot (DC, the passband
+# points, the edge search's 2 to 20 MHz), in the same run: about 1 s of CPU.
 proc model::transistors {} {
-    set extra "echo \"transistor_edge_mhz = \$trim_edge_selected\"\n"
+    set extra "echo \"transistor_edge_mhz = \$trim_edge_selected\"\nreset\n"
+    variable passband
+    append extra "ac lin [expr {[llength $passband] + 1}] 0 [lindex $passband end]\n"
+    append extra "let model_hdb = db(v(outp) - v(outn))\nwrdata transistors_passband.txt model_hdb\n"
+    append extra "ac dec 100 2meg 20meg\n"
+    append extra "let model_hdb = db(v(outp) - v(outn))\nwrdata transistors_band.txt model_hdb\n"
     set log [deck::run trim [deck::trim_deck "model: trim search on the released filter" ".param ibias_on=1" $extra]]
     set code [deck::figure $log trim_code]
     if {$code < 0} { error "no code gives the transistors an edge" }
@@ -231,10 +242,10 @@ proc model::gains {blocks} {
 }
 
 # the model's gain at each frequency (0 for DC), from one run of the model
-proc model::measure {parameters code frequencies} {
+proc model::measure {parameters code frequencies {record_ns {}}} {
     variable sweep_amplitude
     variable settle_ns
-    variable record_ns
+    if {$record_ns eq {}} { set record_ns $model::record_ns }
     set blocks {}
     foreach f $frequencies { lappend blocks [list $f $sweep_amplitude 0 0 $settle_ns $record_ns] }
     variable runs
@@ -313,7 +324,7 @@ proc model::main {} {
 
     variable runs 0
     variable settle_worst 0.0
-    lassign [modelfit::edge_search [list model::measure $parameters $code]] model_edge dc_db
+    lassign [modelfit::edge_search [list model::measure $parameters $code]] model_edge dc_db coarse
     if {$model_edge < 0} { error "the model's gain never falls through its DC value" }
     set model_edge_mhz [expr {$model_edge / 1e6}]
     set error_pct [expr {100.0 * ($model_edge_mhz - $transistor_edge) / $transistor_edge}]
@@ -328,6 +339,20 @@ proc model::main {} {
     puts [format "tone_out_v = %.4f" $tone]
     puts [format "im3_dbc = %.2f" $im3]
     puts [format "im3_floor_dbc = %.2f" $floor]
+
+    # The model against the transistors for the datasheet's plot: the edge search's DC and
+    # 2 to 20 MHz points, and the passband below them. Measured after the figures above, so
+    # that its settling does not enter sweep_settle; an unsettled point still stops the run.
+    variable passband
+    variable passband_record_ns
+    set points [list [list 0 $dc_db] {*}[measure $parameters $code $passband $passband_record_ns] {*}$coarse]
+    set transistors [concat [modelfit::read_gain [file join $folder transistors_passband.txt]] \
+        [modelfit::read_gain [file join $folder transistors_band.txt]]]
+    set text ""
+    foreach row [modelfit::comparison $points $transistors] {
+        append text [format "%.9g %.6f %.6f %.6f\n" {*}$row]
+    }
+    write [file join $folder model_vs_tran.dat] $text
 }
 
 # the model's edge from one parameter file at several steps, outside the bench:

@@ -1,6 +1,6 @@
 # Figures of the model bench: the integrators' fit, the cubic term, the sine fit and the
-# one-bin DFT of the model's records, and the edge search. tests/model_fit.test holds
-# their known answers.
+# one-bin DFT of the model's records, the edge search, and the model's gain against the
+# transistors' for the datasheet. tests/model_fit.test holds their known answers.
 
 namespace eval modelfit {
     variable pi [expr {acos(-1)}]
@@ -311,4 +311,60 @@ proc modelfit::edge_search {measure} {
     # a fall that the fine sweep does not hold keeps the coarse reading, as trim.inc does
     if {$fine > 0} { set found $fine }
     list $found $dc_db $coarse
+}
+
+# a number that is neither NaN nor infinite
+proc modelfit::finite {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} ok] || !$ok} {
+        error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# ngspice wrdata of one real vector (a gain in dB) in an AC plot: rows of frequency and value.
+# Returns {f value} per row.
+proc modelfit::read_gain {path} {
+    if {![file isfile $path]} { error "no file $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set points {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != 2} { error "$path: expected 2 columns: [string trim $line]" }
+        lappend points [list [finite [lindex $words 0] "$path frequency"] [finite [lindex $words 1] "$path value"]]
+    }
+    if {[llength $points] == 0} { error "$path holds no point" }
+    return $points
+}
+
+# The model's gain against the transistors' at the model's frequencies: model and transistors
+# are {f gain_db} lists, each starting at 0 Hz. A transistor point stands for a model point
+# within 10 ppm of its frequency (ngspice's decade sweep against the model's six digits);
+# a model point with none is an error. Returns rows {f model_db transistors_db difference},
+# the difference being the model's gain re its DC gain minus the transistors' re theirs.
+proc modelfit::comparison {model transistors} {
+    foreach list [list $model $transistors] what {model transistors} {
+        if {[llength $list] == 0 || [lindex $list 0 0] != 0} { error "the $what points do not start at 0 Hz" }
+        foreach point $list {
+            if {[llength $point] != 2} { error "a $what point is not {f gain}: '$point'" }
+            finite [lindex $point 0] "a $what frequency"
+            finite [lindex $point 1] "a $what gain"
+        }
+    }
+    set model_dc [lindex $model 0 1]
+    set transistors_dc [lindex $transistors 0 1]
+    set rows {}
+    foreach point $model {
+        lassign $point f model_db
+        set found {}
+        foreach candidate $transistors {
+            set g [lindex $candidate 0]
+            if {($f == 0 && $g == 0) || ($f != 0 && abs($g / $f - 1) <= 1e-5)} { set found [lindex $candidate 1]; break }
+        }
+        if {$found eq {}} { error "no transistor point at $f Hz" }
+        lappend rows [list $f $model_db $found [expr {($model_db - $model_dc) - ($found - $transistors_dc)}]]
+    }
+    return $rows
 }

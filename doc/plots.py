@@ -1,10 +1,11 @@
 """The datasheet's plots, drawn from the data files that the benches write into their run folders.
 
-Usage: python doc/plots.py RUNS LABEL OUTDIR
+Usage: python doc/plots.py RUNS LABEL OUTDIR [response noise wake model]
   RUNS   a spec folder of a signoff run, e.g. build/signoff/cascodeladder/spec, holding
          ac/<corner>/response.dat and trim_response_code<k>.dat (benches/response.inc, trim.inc),
          noise/<corner>/noise_density.dat (benches/noise.sp), tran/<corner>/wake.dat
-         (benches/tran_measure.inc) and, where the model bench ran, model/<corner>/model_vs_tran.dat
+         (benches/tran_measure.inc) and model/tt/model_vs_tran.dat (benches/model.tcl: frequency,
+         the model's gain, the transistors' gain, the difference of the two re DC)
   LABEL  the run that made them (commit and command), written into each PNG's text chunk and title
   OUTDIR where the PNGs go (doc/)
 `make plots` runs it on the whole run's folder. A missing data file is an error, never a blank panel.
@@ -117,17 +118,33 @@ def wake(runs, label, outdir):
 
 def model(runs, label, outdir):
     path = os.path.join(runs, "model", "tt", "model_vs_tran.dat")
-    freq, model_db, tran_db = read_columns(path)[:3]
-    fig, ax = plt.subplots(figsize=(7, 3.6))
+    cols = read_columns(path)
+    if len(cols) < 4 or cols[0][0] != 0:
+        sys.exit(f"plots: {path} lacks columns (f, model, transistors, difference) or its DC row")
+    freq, model_db, tran_db, difference = cols[:4]
     mhz = [f / 1e6 for f in freq]
-    ax.plot(mhz, [d - tran_db[0] for d in tran_db], color="black", label="transistors")
-    ax.plot(mhz, [d - model_db[0] for d in model_db], color="tab:red", linestyle="--", label="model")
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("gain re DC (dB)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    ax.set_title("Real-number model against the transistors at tt, selected code", fontsize=9)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True,
+                                      gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(mhz, [d - tran_db[0] for d in tran_db], color="black", label="transistors (ngspice AC)")
+    top.plot(mhz, [d - model_db[0] for d in model_db], color="tab:red", linestyle="--",
+             label="model (Icarus, stepped sine)")
+    top.set_xlim(0, 14)
+    top.set_ylim(-20, 2)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.axvline(10, color="grey", linewidth=0.5)
+    top.set_ylabel("gain re DC (dB)")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=7, loc="lower left")
+    top.set_title(f"Model against transistors at tt, selected code; DC gain {model_db[0]:.3f} dB (model), "
+                  f"{tran_db[0]:.3f} dB (transistors)", fontsize=8)
+    bottom.plot(mhz, difference, color="tab:red", marker=".", markersize=3, linewidth=0.8)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.axvline(10, color="grey", linewidth=0.5)
+    bottom.set_xlabel("frequency (MHz)")
+    bottom.set_ylabel("model - transistors (dB)")
+    bottom.grid(True, alpha=0.3)
+    bottom.set_title("Difference of the gains re DC, at the model's frequencies", fontsize=8)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     save(fig, os.path.join(outdir, "model.png"), label, "model against transistors")
 
 
@@ -135,7 +152,7 @@ def main():
     if len(sys.argv) < 4:
         sys.exit("usage: plots.py RUNS LABEL OUTDIR [response noise wake model]")
     runs, label, outdir = sys.argv[1:4]
-    which = sys.argv[4:] or ["response", "noise", "wake"]
+    which = sys.argv[4:] or ["response", "noise", "wake", "model"]
     for name in which:
         {"response": response, "noise": noise, "wake": wake, "model": model}[name](runs, label, outdir)
 

@@ -1,6 +1,6 @@
 # Tests of the model bench's figures (benches/model_fit.tcl): the integrator fit, the cubic
-# term, the rails, the sine fit, the one-bin DFT and the edge search, each on a case whose
-# answer is known another way
+# term, the rails, the sine fit, the one-bin DFT, the edge search and the model's gain against
+# the transistors', each on a case whose answer is known another way
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -218,6 +218,72 @@ test records-short {a block with fewer samples than its header counts is an erro
 test records-garbled {a header that is not a block's is an error} -body {
     modelfit::read_records [file join $cases garbled.rec]
 } -returnCodes error -match glob -result {*not a block header*}
+
+# ---- the model against the transistors ----------------------------------------------
+
+# the RC lowpass of tests/cases/model/comparison_rc.sp from ngspice, against its own gain
+# computed here at the model's frequencies (the passband points and the edge search's six
+# digits), 0.2 dB higher: the difference re DC is zero, within the 5 ppm of the frequencies.
+# At 1 and 20 MHz the RC reads -10 log10(1.01) and -10 log10(5) dB.
+proc rc_db {f} { expr {-10 * log10(1 + ($f / (1 / (2 * $::pi * 1e3 * 15.9155e-12))) ** 2)} }
+proc rc_run {} {
+    set folder [makeDirectory model_comparison_run]
+    set here [pwd]
+    cd $folder
+    exec ngspice -b [file join $::cases comparison_rc.sp] > run.log 2>@1
+    cd $here
+    concat [modelfit::read_gain [file join $folder rc_passband.txt]] [modelfit::read_gain [file join $folder rc_band.txt]]
+}
+proc rc_model {} {
+    set points {}
+    foreach f {0 0.5e6 1e6 1.5e6} { lappend points [list $f [expr {[rc_db $f] + 0.2}]] }
+    for {set i 0} {$i <= 100} {incr i} {
+        set f [format %.6g [expr {2e6 * pow(10, $i / 100.0)}]]
+        lappend points [list $f [expr {[rc_db $f] + 0.2}]]
+    }
+    return $points
+}
+
+test comparison-rc {ngspice's RC against its own gain at the model's frequencies} -body {
+    set rows [modelfit::comparison [rc_model] [rc_run]]
+    set worst 0.0
+    foreach row $rows { set worst [expr {max($worst, abs([lindex $row 3]))}] }
+    lassign [lindex $rows 0] f0 m0 t0
+    lassign [lindex $rows 2] f2 m2 t2
+    lassign [lindex $rows end] f20 m20 t20
+    list [llength $rows] $f0 [format %.4f $m0] [format %.4f $t0] [expr {$worst < 1e-4}] \
+        $f2 [format %.4f $t2] $f20 [format %.3f $t20]
+} -result {105 0 0.2000 0.0000 1 1e6 -0.0432 2e+07 -6.990}
+
+test comparison-tilt {a tilt of 0.01 dB per MHz on the model reads as the difference} -body {
+    set transistors {{0 -0.1} {1e6 0.5} {2e6 -1} {10e6 -3}}
+    set model {{0 0.05} {1e6 0.66} {2.00001e6 -0.83} {10e6 -2.75}}
+    lmap row [modelfit::comparison $model $transistors] { format %.4f [lindex $row 3] }
+} -result {0.0000 0.0100 0.0200 0.1000}
+
+test comparison-missing {a model frequency with no transistor point is an error} -body {
+    modelfit::comparison [rc_model] [lreplace [rc_run] 50 50]
+} -returnCodes error -match glob -result {no transistor point at *}
+
+test comparison-no-dc {points that do not start at DC are an error} -body {
+    modelfit::comparison {{1e6 0} {2e6 -1}} {{0 0} {1e6 0} {2e6 -1}}
+} -returnCodes error -result {the model points do not start at 0 Hz}
+
+test comparison-garbled-point {a gain that is not a number is an error} -body {
+    modelfit::comparison {{0 0} {1e6 nan}} {{0 0} {1e6 0}}
+} -returnCodes error -match glob -result {a model gain is not a number*}
+
+test gain-garbled {an unreadable gain in the transistors' file is an error} -body {
+    modelfit::read_gain [file join $cases garbled_gain.txt]
+} -returnCodes error -match glob -result {*value is not a number: 'x'}
+
+test gain-columns {a file of more than one vector is an error} -body {
+    modelfit::read_gain [file join $cases columns_gain.txt]
+} -returnCodes error -match glob -result {*expected 2 columns*}
+
+test gain-missing {a missing file is an error} -body {
+    modelfit::read_gain [file join $cases no_such_gain.txt]
+} -returnCodes error -match glob -result {no file *}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

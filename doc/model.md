@@ -102,12 +102,20 @@ corner it is run at, it:
    rectangular window leaks nothing; the same record with the cubic term set to zero reads
    the floor (`im3_floor_dbc`).
 
+6. writes `model_vs_tran.dat` for the datasheet's plot: the transistors' gain at the chosen
+   code, from two more AC sweeps in the trim search's run (0 to 1.5 MHz in 0.5 MHz steps, and
+   100 points a decade from 2 to 20 MHz), against the model's gain at the same frequencies
+   (DC and the stepped sine's 2 to 20 MHz points of step 4, and 0.5, 1 and 1.5 MHz on records
+   of 2 us). Its columns are the frequency, the model's gain, the transistors' gain and the
+   difference of the two gains re their DC gains, all in dB. The decade sweep's frequencies
+   lie within 5 ppm of the model's, which print six digits.
+
 It prints `edge_err_pct`, the magnitude of the model's edge error against the transistors'
 edge, which the row model_edge reads, and `edge_err_signed_pct` beside it; `im3_dbc` is the
 worst product against the smaller tone, which the stretch row im3 reads.
 
-The known answers of the fit, the cubic term, the DFT, the sine fit and the edge search are
-in `tests/model_fit.test`; `tests/model.test` holds the model's response against its own
+The known answers of the fit, the cubic term, the DFT, the sine fit, the edge search and the
+comparison file are in `tests/model_fit.test`; `tests/model.test` holds the model's response against its own
 equations solved in the test, and the parameter file's checks.
 
 ## Limits of the model

@@ -52,12 +52,16 @@ The OTA's schematic and layout:
 
 ## Power states and wake-up
 
-| state | what the macro does | supply current |
+| state | what the macro does | analog supply (vdda) |
 |---|---|---|
-| off (pd = 1, or rst_n = 0 for the integrators) | every bias line and both first-stage outputs clamped to their rails, vcm at vssa, integrators shorted | see pd_current in Results (limit 1 uA at fast, 85 C, either vddd) |
-| precharge | bias and CMFB on, integrators shorted to vcm | active |
-| release | I6 first, I1 last, one per clock cycle | active |
-| on (ready = 1) | filtering | see power in Results (limit 25 mW) |
+| off (pd = 1, or rst_n = 0 for the integrators) | every bias line and both first-stage outputs clamped to their rails, vcm at vssa, integrators shorted | 0.031 uA at ff_hot with vddd 1.62 V, the worst of vddd 1.62 and 1.98 V (row pd_current, limit 1 uA) |
+| precharge | bias and CMFB on, integrators shorted to vcm | active, not measured apart from on |
+| release | I6 first, I1 last, one per clock cycle | active, not measured apart from on |
+| on (ready = 1) | filtering | 18.35 mW at tt, vdda 1.8 V, with a 1 MHz tone (row power, limit 25 mW) |
+
+Both figures are extracted (the drawn OTA in all six integrators, the other cells schematics)
+and come from the clean-clone CI at 10d075c (doc/results.md). Neither includes the logic
+supply vddd, which no row measures.
 
 Timeline after pd falls (clock cycles of 50 ns): two synchroniser cycles, eight cycles of
 precharge, six releases (I6 to I1), then a settle count of 19 cycles before ready rises. The output
@@ -82,11 +86,63 @@ is [doc/trim_table.md](trim_table.md); the trim law's fit and its margins are
 
 ![Response](response.png)
 
-The plots on this page are drawn by doc/plots.py (`make plots`) from the data files of the clean-clone CI at 10d075c: transistors, the drawn OTA extracted, the other cells schematics.
+The response, noise and wake-up plots on this page are drawn by doc/plots.py (`make plots`) from the data files of the clean-clone CI at 10d075c: transistors, the drawn OTA extracted, the other cells schematics. The model's plot is drawn by the same script from the one run named beside it.
 
 ## Noise
 
 ![Noise](noise.png)
+
+## Real-number model
+
+`model/cascodeladder_model.sv` is the macro's view for the radio's chip simulations. It is a
+real-number SystemVerilog model that reads as the leapfrog's state equations, with the macro's
+own sequencer (rtl/wake_seq.sv) inside it, so that the power states and ready follow the
+macro's counts. Its numbers come from a parameter file that the model bench writes from
+transistor-level block runs at one corner: vcm, the output rail, one cubic term, the ladder's
+weights, and each integrator's time constant, loss and excess phase at every code. It has no
+noise, no offset and no supply dependence, and its bias settles at once on wake-up. Its
+equations, its bench and its limits are in [doc/model.md](model.md).
+
+| port | type | function | macro pin |
+|---|---|---|---|
+| inp, inn | input real | differential input (V) | inp, inn |
+| outp, outn | output real | differential output (V), on vcm | outp, outn |
+| vcm | output real | the corner's measured common mode, 0 when off | vcm |
+| code[3:0] | input logic | trim code, sampled every step; unknown while on stops the simulation | code[3:0] |
+| pd | input logic | power-down, 1 = off; unknown counts as off | pd |
+| clk, rst_n | input logic | sequencer clock (20 MHz) and reset | clk, rst_n |
+| ready | output logic | 1 once the wake-up sequence has ended | ready |
+| PARAMS | parameter, string | path of the corner's parameter file | none |
+| STEP_NS | parameter, real | time step, 2 ns by default | none |
+
+The macro's ibias and its four supply pins have no port on the model. A chip simulation
+instances it in place of the macro and compiles rtl/wake_seq.sv beside it:
+
+    cascodeladder_model #(.PARAMS("build/model/tt/cascodeladder_model.par")) filter_i (
+      .inp(mixer_ip), .inn(mixer_in), .outp(adc_ip), .outn(adc_in), .vcm(filter_vcm),
+      .code(trim_code), .pd(filter_pd), .clk(clk_20m), .rst_n(rst_n), .ready(filter_ready));
+
+The parameter file may instead be named by `+cascodeladder_params=PATH`. `make model-params`
+writes one file a corner into build/model/CORNER/. A missing, short or garbled file stops the
+simulation with `$fatal`.
+
+Agreement with the transistors, from the clean-clone CI at 10d075c (doc/results.md), the
+transistors' side with the drawn OTA extracted and the other cells schematics:
+
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| model_edge, the model's edge against the transistors' at the selected code | at most 3% | 0.09 to 0.18% | five corners, worst ff_hot | model against extracted |
+| im3 (stretch), tones at 4 and 5 MHz, each 0.25 V peak at the output | at most -60 dBc | -85.6 dBc | worst ss_cold | model |
+
+The plot shows the model's gain and the transistors' at tt, at the selected code 6, from one
+run of `signoff sim signoff/cascodeladder.toml model --corner tt` at 8c8338b (extracted OTA,
+the other cells schematics, at tt only). That run read the transistors' edge at 9.9729 MHz and
+the model's at 9.9855 MHz, 0.127% high. Against their own DC gains (-0.014 dB for the model,
+-0.109 dB for the transistors) the two gains differ by at most 0.021 dB up to 9.6 MHz. Up to
+14 MHz the largest difference is 0.138 dB at 10.5 MHz, on the edge's slope, where the model's
+higher edge shows.
+
+![Model against transistors](model.png)
 
 ## Results
 
@@ -109,4 +165,4 @@ macro's area is not known yet.
   layout/ota.tcl.
 - The sequencer: rtl/wake_seq.sv.
 - For chip simulations: the real-number SystemVerilog model in model/, held to the transistors
-  by the row model_edge.
+  by the row model_edge (see Real-number model).

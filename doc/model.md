@@ -100,15 +100,16 @@ corner it is run at, it:
 5. runs two tones at 4 and 5 MHz, each 0.25 V peak at the output (1 Vppd together), for
    10 us after 5 us of settling. All of 3, 4, 5 and 6 MHz lie on bins of the record, so the
    rectangular window leaks nothing; the same record with the cubic term set to zero reads
-   the floor (`im3_floor_dbc`).
-
+   the floor (`im3_floor_dbc`);
 6. writes `model_vs_tran.dat` for the datasheet's plot: the transistors' gain at the chosen
    code, from two more AC sweeps in the trim search's run (0 to 1.5 MHz in 0.5 MHz steps, and
    100 points a decade from 2 to 20 MHz), against the model's gain at the same frequencies
-   (DC and the stepped sine's 2 to 20 MHz points of step 4, and 0.5, 1 and 1.5 MHz on records
-   of 2 us). Its columns are the frequency, the model's gain, the transistors' gain and the
-   difference of the two gains re their DC gains, all in dB. The decade sweep's frequencies
-   lie within 5 ppm of the model's, which print six digits.
+   (the DC and 2 to 20 MHz points of the stepped sine in step 4, and 0.5, 1 and 1.5 MHz on
+   records of 2 us). Its columns are the frequency, the model's gain, the transistors' gain
+   and the difference of the two gains re their DC gains, all in dB. The decade sweep's
+   frequencies lie within 5 ppm of the model's, which print six digits. No printed figure
+   moves. At tt the step added about 3 s of CPU to the trim search's run and 1.6 s to the
+   model's.
 
 It prints `edge_err_pct`, the magnitude of the model's edge error against the transistors'
 edge, which the row model_edge reads, and `edge_err_signed_pct` beside it; `im3_dbc` is the

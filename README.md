@@ -24,7 +24,7 @@ schematic-plot`, which xschem/plot.py turns from xschem's SVG into this PNG):
 
 ## Results
 
-From the clean-clone CI at 10d075c (`.ci/run`, 1879 s, exit 0: `signoff run` on both configurations). Only SIGNOFF PASS is signed off; both configurations print **SIGNOFF OPEN**, and what is open stands in signoff/pending with its reason. Source of each figure: **extracted** = the filter's transistors with the drawn OTA extracted by Magic (every parasitic capacitor) in all six integrators and the other cells (capacitor banks, bias, level shifters, bit drivers) as schematics with estimated wire loads; **model** = the real-number model with parameters from block runs at the same corner; **RTL / flow** = the sequencer in Icarus and through the stock OpenROAD flow. Every row, with its spread and corner: doc/results.md (written by doc/results.py from the run's reports); the datasheet: doc/datasheet.md.
+From the clean-clone CI at 2a86ba5 (`.ci/run`, exit 0: `signoff run` on both configurations; 1718 s on eight cores shared with three other simulation jobs, 6747 s of CPU). Only SIGNOFF PASS is signed off; both configurations print **SIGNOFF OPEN**, and what is open stands in signoff/pending with its reason. Source of each figure: **extracted** = the filter's transistors with the drawn OTA extracted by Magic (every parasitic capacitor) in all six integrators and the other cells (capacitor banks, bias, level shifters, bit drivers) as schematics with estimated wire loads; **model** = the real-number model with parameters from block runs at the same corner; **model / flow** for the sequencer = its RTL inside the real-number model in Icarus, and the RTL through the stock OpenROAD flow. Every row, with its spread and corner: doc/results.md (written by doc/results.py from the run's reports); the datasheet: doc/datasheet.md.
 
 | row | limit | figure (worst) | where | source | status |
 |---|---|---|---|---|---|
@@ -40,12 +40,12 @@ From the clean-clone CI at 10d075c (`.ci/run`, 1879 s, exit 0: `signoff run` on 
 | stab_dm / stab_cm | at least 60 / 45 deg | 67.2 / 49.3 | ff_hot | extracted | met |
 | startup | at most 50 mV | 14.1 | ss_cold | extracted | met |
 | headroom | at least 0 mV | 60.4 | ss_cold | extracted | met |
-| model_edge | at most 3% | 0.18 | ff_hot | model | met |
+| model_edge | at most 3% | 0.18 (0.13 at tt, project row model_edge_tt) | ff_hot | model | met |
 | im3 (stretch) | at most -60 dBc | -85.6 | ss_cold | model | met |
-| seq_bench / seq_reset | 0 | 0 / 0 | | RTL | met |
+| seq_bench / seq_reset | 0 | 0 / 0 | | model, around the RTL sequencer | met |
 | seq_route / seq_setup / seq_hold | 0 / >= 0 / >= 0 ns | 0 / 21.96 / 0.11 | slow and fast Liberty, 5% derate | flow | met |
 | ripple (stretch) | at most 1.5 dB | 1.62 | ss_hot | extracted | missed (stretch) |
-| ota_pm (ota configuration) | at least 60 deg | 67.3 | ff_hot | extracted OTA, intcap and bias schematics | open: tool (signoff wants every cell of the bench drawn) |
+| ota_pm (ota configuration) | at least 60 deg | 67.3 | ff_hot | extracted OTA, intcap and bias schematics | open until intcap and bias are drawn (signoff holds a row with undrawn cells of its bench open) |
 | project rows: edge_mismatch, trim_step, lead_pm, lead_pm_ends, lead_settle, headroom_mismatch, crossings of corners | see doc/results.md | 9.77-10.23 MHz; 2.82%; 79.0 / 78.0 deg; -1.57 mV; 29.9 mV; 9.78-10.15 MHz | | extracted | met |
 | offset (project) | within 10 mV, 3 sigma | -19.3 / +29.0 | tt, 8 seeds | extracted | open (four attempts, doc/failures.md) |
 | headroom_corners (project) | at least 0 mV | -14.8 | ss_hot (the OTA's MBA) | extracted | open |

@@ -273,6 +273,8 @@ The bound is now on the halves' difference against the input amplitude (0.1%, 0.
 The same check from a copy of the configuration with `patience = 3` (build/faults_patience.toml, not committed) printed `PASS faults 2 of 2 items passed, 5218 s`: cmfb_pair_swapped caught by spec:startup (971.85 to 1188 mV), ladder_resistor_digits by spec:model_edge (21.267 to 21.549%). The committed configuration keeps the default patience; CI's `signoff run` (make signoff) is given no -j.
 In the whole run the clean copy's spec is the run's own, and the clean-clone CI at 10d075c (`.ci/run`, eight cores) passed the faults check, three of three, in 684 s without more patience; only `--only faults` on few cores meets the time-out.
 
+Fix (fb1b0ff): the model's circuit fault now targets a project row at tt alone, model_edge_tt (the locked model_edge at typical), since a fault reruns its row at every corner of the row; its copy runs one model bench instead of five. The clean-clone CI at 2a86ba5 passed the faults check, three of three, in 163 s, and the whole `.ci/run` took 1718 s and 6747 s of CPU (its new last line, from the shell's account of every process it waited for), with three other simulation jobs on the machine beside it.
+
 ## The noise bench under KLU
 
 With KLU set for every deck (20a7d91), the whole run's noise row gave no value at ss_hot: ngspice 45 stops with "Noise simulation is not (yet) supported with 'option KLU'" (`signoff run signoff/cascodeladder.toml` at 20a7d91, the spec check's error). Cause: the solver option reaches every deck through the configuration's [spice] options. Fix (62ef298): benches/noise.sp sets `.option sparse` after the configuration's options, so its trim search and .noise run on the sparse solver; `signoff sim ... noise --corner tt,ss_hot` then read 339.7 and 395.3 uVrms, the figures of the CI before.

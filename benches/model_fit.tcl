@@ -6,8 +6,11 @@ namespace eval modelfit {
     variable pi [expr {acos(-1)}]
 }
 
+# a number that is neither NaN nor infinite
 proc modelfit::number {value what} {
-    if {![string is double -strict $value]} { error "$what is not a number: '$value'" }
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} ok] || !$ok} {
+        error "$what is not a number: '$value'"
+    }
     return $value
 }
 
@@ -313,13 +316,6 @@ proc modelfit::edge_search {measure} {
     list $found $dc_db $coarse
 }
 
-# a number that is neither NaN nor infinite
-proc modelfit::finite {value what} {
-    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} ok] || !$ok} {
-        error "$what is not a number: '$value'"
-    }
-    return $value
-}
 
 # ngspice wrdata of one real vector (a gain in dB) in an AC plot: rows of frequency and value.
 # Returns {f value} per row.
@@ -333,7 +329,7 @@ proc modelfit::read_gain {path} {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
         if {[llength $words] != 2} { error "$path: expected 2 columns: [string trim $line]" }
-        lappend points [list [finite [lindex $words 0] "$path frequency"] [finite [lindex $words 1] "$path value"]]
+        lappend points [list [number [lindex $words 0] "$path frequency"] [number [lindex $words 1] "$path value"]]
     }
     if {[llength $points] == 0} { error "$path holds no point" }
     return $points
@@ -349,8 +345,8 @@ proc modelfit::comparison {model transistors} {
         if {[llength $list] == 0 || [lindex $list 0 0] != 0} { error "the $what points do not start at 0 Hz" }
         foreach point $list {
             if {[llength $point] != 2} { error "a $what point is not {f gain}: '$point'" }
-            finite [lindex $point 0] "a $what frequency"
-            finite [lindex $point 1] "a $what gain"
+            number [lindex $point 0] "a $what frequency"
+            number [lindex $point 1] "a $what gain"
         }
     }
     set model_dc [lindex $model 0 1]

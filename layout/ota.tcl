@@ -1,22 +1,23 @@
 # OTA of xschem/ota.sch, drawn with the kit's device generators (magic::gencell).
-# Devices stand in bands. Above each band run its drain and source tracks (metal2), below it
-# its gate tracks, reached by straight metal1 stubs; a net in more than one band runs on a
-# metal3 trunk. The capacitors and the sense resistors fill the bottom band, wired by hand.
-# Matching: the input pair is one row of fingers, mirror-symmetric about its centre (one
-# centroid), with a dummy at each end; the folding sinks, the cascodes, the second stage and
-# its loads are interdigitated about their centres (ABBA), the tail split between the two
-# ends of its row; the first stage's loads and the error amplifier's tails stand one finger a
-# device around the reference diode MBD, each pair with its centroid on MBD, and MBA (MBD's
-# one-finger copy) is drawn as two half-width fingers, one each side of MBD; the error
-# amplifier's diode loads MDC and MDX are one full-width finger each, side by side at the
-# centre of the sinks' row they mirror into, which gains a dummy each side of them; the
-# bias mirror MBN and MBC (one finger each, too narrow to split) stand side by side on a
-# shared source; the error amplifier's pair MES and MEV sit in wells of their own, tied to
-# their sources, one each side of the input pair; the pd switches are interdigitated. The Miller capacitors stand mirrored at the two ends of the bottom
-# band, the nulling resistors side by side; the sense resistors are interleaved segments
-# (P N N P) between two dummy segments.
-# Every island has its own guard ring (n tap in the pfets' well, p tap for the rest), tied
-# inside to its well's or the substrate's net. Dummy fingers are shorted to the well.
+# Devices stand in bands, each band mirror-symmetric about one vertical axis shared by all.
+# Above each band run its drain and source tracks (metal2), below it its gate tracks, reached
+# by straight metal1 stubs that hop over guard rings on metal2; a net in more than one band
+# runs on a metal3 trunk. The two nets of a differential pair run on adjacent tracks between
+# two tracks of the band's shield net, and on trunks mirrored about the axis.
+# Matching: every matched pair has its centroid on the axis. The input pair is one row of
+# fingers (30 + 30) with a tail-tied dummy at each end; the sinks MSP/MSN with the CMFB
+# diodes MDC/MDX at their centre; the cascodes, the second stage and its loads, the error
+# amplifier's tails, the first stage's loads MLP/MLN (five fingers each, unequal positions
+# with one centroid) and the tail stand about the axis, split into mirrored halves where a
+# band holds more than one pair. The error pair MES/MEV stands in four abutted wells,
+# MES MEV MEV MES (each well tied to its device's source). MBD and MBA (one finger each, as
+# in the schematic) stand at the centre of the load band. Each nulling resistor stands beside
+# its own Miller capacitor, the capacitors mirrored at the two ends of the bottom band; the
+# sense resistors are interleaved segments (P N N P) between two dummy segments.
+# Every island has its own guard ring (n tap in the pfets' well, p tap for the rest) with
+# metal1 and contacts all round, tied at both ends to its well's track; a p-tap ring with
+# metal1 all round encloses the pfet bands and is tied to vssa along its bottom side. Dummy
+# fingers are shorted to the well. Positions follow from the devices' drawn sizes.
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 # Writes build/layout/ota.gds and the .mag cells beside it.
@@ -83,28 +84,40 @@ set cap {
 }
 set sense_segments 8   ;# RSP and RSN fold into 8 segments each, interleaved
 
-# bands from the bottom up; each island is one guard ring: its well net, its devices, and
-# one letter a finger (A the first device; lower case a dummy of that size, tied to the well;
-# | starts a new generator call). In a resistor island a letter is one resistor.
+# differential pairs: mirrored trunks, adjacent tracks between shield tracks
+set pairs {inp inn foldp foldn o1p o1n outp outn lp ln slp sln sl2p sl2n csa csb sea seb cmo cmx}
+
+# bands from the bottom up: the device whose centroid is the band's axis (none: the band's
+# centre), the shield net, then its islands. An island is one guard ring: its well net, its
+# devices, and one letter a finger (A the first device; lower case a dummy of that size, tied
+# to the well; | starts a new generator call). In a resistor island a letter is one resistor.
 set bands {
-    {
-        {vssa {MBN MBC MSC MNC MNO MNI MNP MNN} "AB|C|D|E|F|G|H"}
-        {vssa {MCNP MCNN} "a|A|B|B|A|A|B|B|A|a"}
-        {vssa {M2P M2N} "a|A|B|B|A|A|B|B|A|A|B|B|A|A|B|B|A|A|B|B|A|a"}
+    {M2P vssa
+        {vssa {MBN MBC MSC MNC MNO MNP} "AB|C|D|E|F"}
+        {vssa {M2P M2N} "a|A|B|B|A|A|B|B|A|A|B"}
+        {vssa {MCNP MCNN} "a|A|B|B|A"}
         {vssa {MSP MSN MDC MDX} "aAABBb|CD|bBBAAa"}
-        {vssa {RZP RZN RDEG} "AB|C"}
+        {vssa {MCNP MCNN} "A|B|B|A|a"}
+        {vssa {M2P M2N} "B|A|A|B|B|A|A|B|B|A|a"}
+        {vssa {MNN MNI} "A|B"}
+        {vssa {RDEG} "A"}
     }
-    {
-        {vdda {MCPP MCPN} "a|AA|BB|BB|AA|a"}
-        {csa {MES} "aAAAAa"}
+    {MES vdda
+        {vdda {MCPP MCPN} "a|AA|BB"}
+        {csa {MES} "aAAa"}
+        {csb {MEV} "aAAa"}
+        {csb {MEV} "aAAa"}
+        {csa {MES} "aAAa"}
+        {vdda {MCPP MCPN} "BB|AA|a"}
+    }
+    {MINP tail
         {tail {MINP MINN} "a|AAABBBBAAAABBBBAAAABBBBAAAABBBBBBAAAABBBBAAAABBBBAAAABBBBAAA|a"}
-        {csb {MEV} "aAAAAa"}
     }
-    {
+    {ML2P vdda
         {vdda {MTAIL ML2P ML2N MLP MLN MEA MEB MBD MBA MBP MPB MPC}
-            "J|b|AAAAAAAAAA|BBBBB|CCCCC|CCCCC|BBBBB|F|G|G|F|D|E|D|E|E|I|H|I|D|D|E|E|D|F|G|G|F|BBBBB|CCCCC|CCCCC|BBBBB|AAAAAAAAAA|b|K|L"}
+            "J|b|AAAAAAAAAA|BBBBB|CCCCC|CCCCC|BBBBB|F|G|G|F|E|D|D|E|E|H|I|D|D|E|D|E|F|G|G|F|BBBBB|CCCCC|CCCCC|BBBBB|AAAAAAAAAA|b|K|L"}
     }
-    {
+    {{} vdda
         {vdda {MWL2P MWL2N MWTAIL MWEA MWEB MWLP MWLN MWBD MWBA}
             "I|H|FGGFFGGFFG|aAABBCCBBCCAACCDDEECCBBAACCAABBAABBAABBAABBCCBBAACCDDEECCBBCCAACCAABBa"}
     }
@@ -117,19 +130,16 @@ set width(track) 0.4
 set width(trunk) 0.4
 set margin(mos) 0.5      ;# device to the centre of its guard ring
 set margin(res) 1.0
+set margin(outer) 1.5    ;# outermost ring or track to the p-tap ring round the pfet bands
 set gap(island) 3.2      ;# between the devices of two islands
 set gap(piece) 0.3
+set gap(caps) 2.0
+set hop 0.5              ;# a stub's via1 to the centre of the ring it hops over
 set clear(mim) 1.8       ;# an unrelated metal3 stays 1.34 um from a MIM plate (capm.11)
 
 # the tables, by name
 foreach {name model w l nf d g s b} $mos { set device($name) [list mos $model $w $l $nf $d $g $s $b] }
 foreach {name l p m} $res { set device($name) [list res res_high_po_1p41 1.41 $l 1 $p $m vssa vssa] }
-# MBA, a single finger, drawn as two fingers of half the width, so that it can stand on
-# MBD's centroid; LVS merges the parallel fingers back into the table's device. MDC and MDX
-# stay one 7.2 um finger: the finger width sets the diode's threshold against the 7 um sink
-# fingers, and half-width fingers raise the output common mode 15 mV, which the filter's
-# lead follows at about 0.1 dB per mV (doc/ota_layout.md)
-lset device(MBA) 4 2
 
 # output beside the other built files, from a clean folder
 file mkdir build/layout
@@ -152,6 +162,13 @@ proc via {kind x y} {
     set x [q $x]; set y [q $y]
     box values [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     kit via${kind}_draw
+}
+# a via1 on a vertical stub: both metals extended along the stub, so that stubs 0.44 um apart
+# keep their spacing
+proc stub_via {x y} {
+    set x [q $x]; set y [q $y]
+    box values [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    units default; paint via1; box grow n 0.05um; box grow s 0.05um; paint m1; paint m2; units microns
 }
 proc vwire {layer x y0 y1 {w 0.23}} { rect $layer [expr {$x - $w / 2}] $y0 [expr {$x + $w / 2}] $y1 }
 proc hwire {layer y x0 x1 {w 0.4}} { rect $layer $x0 [expr {$y - $w / 2}] $x1 [expr {$y + $w / 2}] }
@@ -203,11 +220,11 @@ proc stripes {fingers well} {
     error "no stripe order for $fingers"
 }
 
-# expand a band into generator calls: island, kind, model, finger width, l, fingers, stripe
-# nets (or resistor tops) and gate nets (or resistor bottoms)
-proc expand {band} {
+# expand a band's islands into generator calls: island, kind, model, finger width, l,
+# fingers, stripe nets (or resistor tops), gate nets (or resistor bottoms), the fingers' names
+proc expand {islands} {
     set calls {}
-    foreach island $band {
+    foreach island $islands {
         lassign $island well names pattern
         lappend island [incr ::nislands]   ;# two islands of one net and device stay apart
         foreach piece [split [string map {" " ""} $pattern] |] {
@@ -232,42 +249,78 @@ proc expand {band} {
                 lappend down $g
             }
             if {$kind eq "mos"} { set up [stripes $fingers $well] }
-            lappend calls [list $island $kind $model [expr {$w / $nf}] $l [llength $fingers] $up $down]
+            lappend calls [list $island $kind $model [expr {$w / $nf}] $l [llength $fingers] $up $down $fingers]
         }
     }
     return $calls
 }
 
-# bands: gate tracks, devices in their rings, drain and source tracks; tracks collect in
-# track(net) as {y x0 x1}, stubs are drawn once the bands are centred
-set drawn [dict create]
-set bandlist {}
-set y 0.0   ;# the capacitor band is placed first, below
-proc order {nets} { set out {}; foreach net $nets { if {$net ni $out} { lappend out $net } }; return $out }
 
-# capacitor band: CCP CSP, the sense resistors, CSN CCN (mirrored), caps' bottom plates outward
+# a band's tracks, bottom up: single nets first, then each pair between tracks of the shield net
+proc order {nets} { set out {}; foreach net $nets { if {$net ni $out} { lappend out $net } }; return $out }
+proc rows {nets shield} {
+    set paired {}
+    foreach {p n} $::pairs { if {$p in $nets && $n in $nets} { lappend paired $p $n } }
+    set out {}
+    foreach net $nets { if {$net ne $shield && $net ni $paired} { lappend out $net } }
+    foreach {p n} $paired { lappend out $shield $p $n }
+    if {$paired ne {} || $shield in $nets} { lappend out $shield }
+    return $out
+}
+proc mate {net} {
+    set i [lsearch -exact $::pairs $net]
+    if {$i < 0} { return {} }
+    return [lindex $::pairs [expr {$i % 2 ? $i - 1 : $i + 1}]]
+}
+# the track a net's stubs land on: its first in the band
+proc row_y {rows net} {
+    foreach r $rows { if {[lindex $r 0] eq $net} { return [lindex $r 1] } }
+    error "no track for $net"
+}
+proc stack {rows y0} {
+    set out {}
+    set i 0
+    foreach net $rows { lappend out [list $net [expr {$y0 + $::pitch(track) * $i}]]; incr i }
+    return $out
+}
+
+# capacitor band: CCP RZP CSP, the sense resistors, CSN RZN CCN, mirrored about the array's
+# centre; the capacitors' bottom plates outward (the generator draws the strip on the right, so
+# the left two are turned), each nulling resistor on its Miller
+# capacitor's inner side
+set drawn [dict create]
 set y_caps 2.5
 set x 0.0
 foreach {name side top bottom} $cap { set capacitor($name) [list $side $top $bottom] }
-foreach name {CCP CSP array CSN CCN} {
+set capband {CCP RZP CSP array CSN RZN CCN}
+foreach name $capband {
     if {$name eq "array"} {
-        set x [expr {$x + $margin(res)}]
-        lassign [place res_high_po_1p41 [list l [expr {[lindex $device(RSP) 3] / double($sense_segments)}] nx [expr {2 * $sense_segments + 2}] guard 0] $x [expr {$y_caps + $margin(res)}]] inst bbox
+        lassign [place res_high_po_1p41 [list l [expr {[lindex $device(RSP) 3] / double($sense_segments)}] nx [expr {2 * $sense_segments + 2}] guard 0] [expr {$x + $margin(res)}] [expr {$y_caps + $margin(res)}]] inst bbox
+    } elseif {$name in {RZP RZN}} {
+        lassign [place res_high_po_1p41 [list l [lindex $device($name) 3] nx 1 guard 0] [expr {$x + $margin(res)}] [expr {$y_caps + $margin(res)}]] inst bbox
+        dict incr drawn $name
     } else {
         set side [lindex $capacitor($name) 0]
         lassign [place cap_mim_m3_1 [list w $side l $side] $x $y_caps] inst bbox
-        if {$name in {CSN CCN}} { select cell $inst; sideways; select clear }
+        if {$name in {CCP CSP}} { select cell $inst; sideways; select clear }
     }
     set cell($name) $inst
-    set x [expr {[lindex $bbox 2] + ($name eq "array" ? $margin(res) : 0) + 2.0}]
+    set x [expr {[lindex $bbox 2] + ($name in {array RZP RZN} ? $margin(res) : 0) + $gap(caps)}]
 }
 set capband_top 0.0
-foreach name {CCP CSP array CSN CCN} { set capband_top [expr {max($capband_top, [lindex [bounds $cell($name)] 3])}] }
-set width(caps) [expr {$x - 2.0}]
+foreach name $capband { set capband_top [expr {max($capband_top, [lindex [bounds $cell($name)] 3])}] }
+set width(caps) [expr {$x - $gap(caps)}]
+set abox [bounds $cell(array)]
+set axis(caps) [expr {([lindex $abox 0] + [lindex $abox 2]) / 2}]
 set y [expr {$capband_top + 3.0}]
 
+# bands: gate tracks, devices in their rings, drain and source tracks; tracks collect in
+# track(net) as {y x0 x1}, stubs are drawn once the bands are aligned
+set bandlist {}
+set nband 0
 foreach band $bands {
-    set calls [expand $band]
+    lassign $band axis_device shield
+    set calls [expand [lrange $band 2 end]]
     set gates {}
     set drains {}
     foreach call $calls {
@@ -275,12 +328,8 @@ foreach band $bands {
         lappend gates {*}$down
         lappend drains {*}$up [lindex $island 0]
     }
-    set gates [order $gates]
-    set drains [order $drains]
-    # gate tracks
-    set gate_y {}
-    foreach net $gates { dict set gate_y $net [expr {$y + 0.5 + $pitch(track) * [llength [dict keys $gate_y]]}] }
-    set base [expr {$y + 0.5 + $pitch(track) * ([llength $gates] - 1) + 0.5 + 0.7 + $margin(res)}]
+    set gate_rows [stack [rows [order $gates] $shield] [expr {$y + 0.5}]]
+    set base [expr {[lindex $gate_rows end 1] + 0.5 + 0.7 + $margin(res)}]
     # devices, left to right; an island's pieces share one ring
     set x 0.0
     set pieces {}
@@ -298,25 +347,49 @@ foreach band $bands {
         set x [expr {[lindex $bbox 2] + $gap(piece)}]
     }
     set width(band) [expr {$x - $gap(piece)}]
+    # the axis: the centroid of the axis device's fingers
+    set sum 0.0
+    set found 0
+    foreach piece $pieces {
+        lassign $piece inst call
+        lassign [bounds $inst] bx0 by0 bx1 by1
+        set mine [llength [lsearch -all -exact [lindex $call 8] $axis_device]]
+        set sum [expr {$sum + $mine * ($bx0 + $bx1) / 2}]
+        incr found $mine
+    }
+    set axis(band) [expr {$found ? $sum / $found : $width(band) / 2}]
     # the band's height: the tallest ring, then the drain and source tracks
     set top $base
     foreach piece $pieces { set top [expr {max($top, [lindex [bounds [lindex $piece 0]] 3])}] }
-    set drain_y {}
-    foreach net $drains { dict set drain_y $net [expr {$top + $margin(res) + 0.7 + 0.5 + $pitch(track) * [llength [dict keys $drain_y]]}] }
-    set y [expr {[lindex [dict values $drain_y] end] + 0.5 + 1.0}]
-    lappend bandlist [list $pieces $gate_y $drain_y $width(band)]
+    set drain_rows [stack [rows [order $drains] $shield] [expr {$top + $margin(res) + 0.7 + 0.5}]]
+    set y [expr {[lindex $drain_rows end 1] + 0.5 + 1.0}]
+    # room for the p-tap ring round the pfet bands, under the first pfet band
+    if {[incr nband] == 1} {
+        set outer_y0 [expr {$y + 0.5}]
+        set y [expr {$y + 2.0}]
+    }
+    lappend bandlist [list $pieces $gate_rows $drain_rows $width(band) $axis(band) $shield]
 }
+set outer_y1 [expr {$y - 0.5}]
 
-# centre the bands over the widest
-set width(all) $width(caps)
-foreach entry $bandlist { set width(all) [expr {max($width(all), [lindex $entry 3])}] }
+# align the bands' axes
+set axis(all) $axis(caps)
+foreach entry $bandlist { set axis(all) [expr {max($axis(all), [lindex $entry 4])}] }
 proc shift {inst dx} { select cell $inst; move e ${dx}um; select clear }
-foreach name {CCP CSP array CSN CCN} { shift $cell($name) [q [expr {($width(all) - $width(caps)) / 2}]] }
+set width(all) [expr {$axis(all) - $axis(caps) + $width(caps)}]
+set dx [q [expr {$axis(all) - $axis(caps)}]]
+foreach name $capband { shift $cell($name) $dx }
+set aligned {}
 foreach entry $bandlist {
-    foreach piece [lindex $entry 0] { shift [lindex $piece 0] [q [expr {($width(all) - [lindex $entry 3]) / 2}]] }
+    set dx [q [expr {$axis(all) - [lindex $entry 4]}]]
+    foreach piece [lindex $entry 0] { shift [lindex $piece 0] $dx }
+    set width(all) [expr {max($width(all), $dx + [lindex $entry 3])}]
+    lappend aligned [lreplace $entry 4 4 [expr {[lindex $entry 4] + $dx}]]
 }
+set bandlist $aligned
+set axis(all) [q $axis(all)]
 
-# rings, stubs and tracks of each band
+# tracks and stubs; a stub hops over a ring's top or bottom side on metal2
 proc track {net y x} {
     global track
     if {![info exists track($net)]} { set track($net) {} }
@@ -330,16 +403,79 @@ proc track {net y x} {
         lset track($net) $found [list $ty [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
     }
 }
-proc pin {net x y0 y1} { vwire m1 $x $y0 $y1; via 1 $x $y1; track $net $y1 $x }
+set sides {}
+proc pin {net x y0 y1} {
+    set dir [expr {$y1 > $y0 ? 1 : -1}]
+    set hops {}
+    foreach side $::sides {
+        lassign $side sy sx0 sx1 snet
+        if {$snet eq $net || $x <= $sx0 + 0.3 || $x >= $sx1 - 0.3} { continue }
+        if {($sy - $y0) * $dir > 0 && ($y1 - $sy) * $dir > 0} { lappend hops $sy }
+    }
+    set at $y0
+    foreach sy [lsort -real [expr {$dir > 0 ? "-increasing" : "-decreasing"}] $hops] {
+        set a [expr {$sy - $dir * $::hop}]
+        set b [expr {$sy + $dir * $::hop}]
+        vwire m1 $x $at $a
+        stub_via $x $a
+        vwire m2 $x $a $b 0.26
+        stub_via $x $b
+        set at $b
+    }
+    vwire m1 $x $at $y1
+    via 1 $x $y1
+    track $net $y1 $x
+}
+# a guard ring's metal1 and contacts, all round
+proc ring_metal {x0 y0 x1 y1} {
+    foreach b [list [list [expr {$x0 - 0.085}] [expr {$y0 + 0.3}] [expr {$x0 + 0.085}] [expr {$y1 - 0.3}]] \
+                    [list [expr {$x1 - 0.085}] [expr {$y0 + 0.3}] [expr {$x1 + 0.085}] [expr {$y1 - 0.3}]] \
+                    [list [expr {$x0 + 0.3}] [expr {$y0 - 0.085}] [expr {$x1 - 0.3}] [expr {$y0 + 0.085}]] \
+                    [list [expr {$x0 + 0.3}] [expr {$y1 - 0.085}] [expr {$x1 - 0.3}] [expr {$y1 + 0.085}]]] {
+        box values {*}[lmap v $b { q $v }]
+        kit mcon_draw
+    }
+    rect m1 [expr {$x0 - 0.115}] [expr {$y0 - 0.115}] [expr {$x0 + 0.115}] [expr {$y1 + 0.115}]
+    rect m1 [expr {$x1 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
+    rect m1 [expr {$x0 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y0 + 0.115}]
+    rect m1 [expr {$x0 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
+}
 
+set band_x0 1e9
+set band_x1 -1e9
 foreach entry $bandlist {
-    lassign $entry pieces gate_y drain_y
+    lassign $entry pieces gate_rows drain_rows
+    # rings first: their top and bottom sides are hopped over
     set ring {}
+    foreach piece $pieces {
+        lassign $piece inst call
+        dict lappend ring [lindex $call 0] [bounds $inst]
+    }
+    set boxes {}
+    set ext [list 1e9 -1e9]
+    dict for {island list} $ring {
+        lassign $island well names
+        set m [expr {[lindex $device([lindex $names 0]) 0] eq "res" ? $margin(res) : $margin(mos)}]
+        set all {}
+        foreach b $list { set all [union $all $b] }
+        lassign $all x0 y0 x1 y1
+        set box [list [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]]
+        dict set boxes $island $box
+        lappend sides [list [lindex $box 1] [lindex $box 0] [lindex $box 2] $well] [list [lindex $box 3] [lindex $box 0] [lindex $box 2] $well]
+        set band_x0 [expr {min($band_x0, [lindex $box 0])}]
+        set band_x1 [expr {max($band_x1, [lindex $box 2])}]
+        set ext [list [expr {min([lindex $ext 0], [lindex $box 0])}] [expr {max([lindex $ext 1], [lindex $box 2])}]]
+    }
+    # shield tracks run the whole width of their band's rings
+    set shield [lindex $entry 5]
+    foreach r [concat $gate_rows $drain_rows] {
+        lassign $r net ry
+        if {$net eq $shield} { track $net $ry [lindex $ext 0]; track $net $ry [lindex $ext 1] }
+    }
     foreach piece $pieces {
         lassign $piece inst call
         lassign $call island kind model fw l n up down
         set bbox [bounds $inst]
-        dict lappend ring $island $bbox
         if {$kind eq "mos"} {
             set contact [measure $bbox [expr {[string match p* $model] ? "pdiffc" : "ndiffc"}]]
             lassign $contact cx0 cy0 cx1 cy1
@@ -348,12 +484,12 @@ foreach entry $bandlist {
             set pad_y [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}]
             set i 0
             foreach net $up {
-                pin $net [expr {$cx0 + 0.085 + $i * $step}] [expr {$cy1 - 0.1}] [dict get $drain_y $net]
+                pin $net [expr {$cx0 + 0.085 + $i * $step}] [expr {$cy1 - 0.1}] [row_y $drain_rows $net]
                 incr i
             }
             set i 0
             foreach net $down {
-                pin $net [expr {$cx0 + 0.085 + ($i + 0.5) * $step}] $pad_y [dict get $gate_y $net]
+                pin $net [expr {$cx0 + 0.085 + ($i + 0.5) * $step}] $pad_y [row_y $gate_rows $net]
                 incr i
             }
         } else {
@@ -362,33 +498,38 @@ foreach entry $bandlist {
             set i 0
             foreach p $up m $down {
                 set xc [expr {$cx0 + 0.705 + $i * $step}]
-                pin $p $xc [expr {$cy1 - 0.3}] [dict get $drain_y $p]
-                pin $m $xc [expr {$cy0 + 0.3}] [dict get $gate_y $m]
+                pin $p $xc [expr {$cy1 - 0.3}] [row_y $drain_rows $p]
+                pin $m $xc [expr {$cy0 + 0.3}] [row_y $gate_rows $m]
                 incr i
             }
         }
     }
     # one guard ring an island: n tap in its well for pfets, p tap for nfets and resistors;
-    # tied on its left side to the well's track
-    dict for {island boxes} $ring {
+    # tied at both ends to the well's track
+    dict for {island box} $boxes {
         lassign $island well names
-        set kind [lindex $device([lindex $names 0]) 0]
-        set m [expr {$kind eq "res" ? $margin(res) : $margin(mos)}]
-        set all {}
-        foreach b $boxes { set all [union $all $b] }
-        lassign $all x0 y0 x1 y1
-        set x0 [expr {$x0 - $m}]; set y0 [expr {$y0 - $m}]; set x1 [expr {$x1 + $m}]; set y1 [expr {$y1 + $m}]
+        lassign $box x0 y0 x1 y1
         box values [q $x0] [q $y0] [q $x1] [q $y1]
         if {[string match pfet* [lindex $device([lindex $names 0]) 1]]} { kit nwell_draw } else { kit subconn_guard_draw }
-        box values [q [expr {$x0 - 0.085}]] [q [expr {$y0 + 0.3}]] [q [expr {$x0 + 0.085}]] [q [expr {$y1 - 0.3}]]
-        kit mcon_draw
-        pin $well $x0 [expr {$y0 + 0.3}] [dict get $drain_y $well]
+        ring_metal $x0 $y0 $x1 $y1
+        pin $well $x0 [expr {$y0 + 0.3}] [row_y $drain_rows $well]
+        pin $well $x1 [expr {$y0 + 0.3}] [row_y $drain_rows $well]
     }
 }
 
+# the p-tap ring round the pfet bands, metal1 all round, tied to vssa on its bottom side
+set ox0 [expr {min($band_x0, 0.0) - $margin(outer) - 0.5}]
+set ox1 [expr {max($band_x1, $width(all)) + $margin(outer) + 0.5}]
+box values [q $ox0] [q $outer_y0] [q $ox1] [q $outer_y1]
+kit subconn_guard_draw
+ring_metal $ox0 $outer_y0 $ox1 $outer_y1
+for {set vx [expr {$ox0 + 1.0}]} {$vx < $ox1 - 0.9} {set vx [expr {$vx + 4.0}]} { via 1 $vx $outer_y0 }
+track vssa $outer_y0 [expr {$ox0 + 0.8}]
+track vssa $outer_y0 [expr {$ox1 - 0.8}]
+
 # capacitor band wiring
 proc mid {a b} { return [expr {($a + $b) / 2}] }
-set landing [dict create]   ;# net -> {x y_top y_bottom}, where a trunk must come down
+set landing [dict create]   ;# net -> {x y}, where a trunk must come down
 foreach name {CCP CSP CSN CCN} {
     set bbox [bounds $cell($name)]
     set strip [measure $bbox via3]
@@ -399,16 +540,34 @@ foreach name {CCP CSP CSN CCN} {
     set cap_top($name) [lindex $bbox 3]
     set strip_bottom($name) [lindex $strip 1]
 }
-# Miller capacitors: the output trunk runs into the bottom plate, the nulling node's trunk
-# lands by via3 on the top plate
+# Miller capacitors: the output trunk runs into the bottom plate's strip
 foreach name {CCP CCN} {
     lassign $capacitor($name) side top bottom
     set yt $cap_top($name)
     vwire m3 $strip_x($name) [expr {$yt - 0.5}] [expr {$yt + 0.2}] 0.4
     dict set landing $bottom [list $strip_x($name) [expr {$yt + 0.2}]]
-    via 3 $plate_x($name) [expr {$yt + $clear(mim)}]
-    vwire m4 $plate_x($name) [expr {$plate_top($name) - 0.5}] [expr {$yt + $clear(mim)}] 0.4
-    dict set landing $top [list $plate_x($name) [expr {$yt + $clear(mim)}]]
+}
+# nulling resistors: the first stage's output trunk lands on the top end; the bottom end
+# climbs to metal4 and runs onto the top plate's metal4 of its own Miller capacitor
+foreach name {RZP RZN} miller {CCP CCN} {
+    set rbox [bounds $cell($name)]
+    lassign [measure $rbox xpc] cx0 cy0 cx1 cy1
+    set xc [mid $cx0 $cx1]
+    set ytop [expr {$cy1 - 0.3}]
+    set ybottom [expr {$cy0 + 0.3}]
+    lassign $device($name) kind model w l nf p m
+    via 1 $xc $ytop; via 2 $xc $ytop
+    dict set landing $p [list $xc $ytop]
+    via 1 $xc $ybottom; via 2 $xc $ybottom
+    via 3 $xc $ybottom
+    rect m3 [expr {$xc - 0.3}] [expr {$ybottom - 0.3}] [expr {$xc + 0.3}] [expr {$ybottom + 0.3}]
+    hwire m4 $ybottom $xc $plate_x($miller) 0.6
+    # ring, tied to the sense resistors' ring under the capacitors
+    lassign $rbox rx0 ry0 rx1 ry1
+    set rz($name) [list [expr {$rx0 - $margin(res)}] [expr {$ry0 - $margin(res)}] [expr {$rx1 + $margin(res)}] [expr {$ry1 + $margin(res)}]]
+    box values {*}[lmap v $rz($name) { q $v }]
+    kit subconn_guard_draw
+    ring_metal {*}$rz($name)
 }
 # sense resistors: segments 1 to 2n alternate P N N P, so both have one centroid; segment 0
 # and the last are dummies tied to the ring
@@ -441,19 +600,25 @@ set n_end [lindex $chain(N) end]
 hwire m1 $bottom_y [seg_x $n_end] [seg_x $p_end] 0.5
 set sense_x [mid [seg_x $n_end] [seg_x $p_end]]
 via 1 $sense_x $bottom_y; via 2 $sense_x $bottom_y
-# ring, tied to vssa on the left; the dummies to the ring
+# ring, metal1 all round; the dummies to the ring; the nulling resistors' rings join it by
+# metal1 under the sense capacitors
 lassign $abox ax0 ay0 ax1 ay1
 set gx0 [expr {$ax0 - $margin(res)}]; set gx1 [expr {$ax1 + $margin(res)}]
 set gy0 [expr {$ay0 - $margin(res)}]; set gy1 [expr {$ay1 + $margin(res)}]
 box values [q $gx0] [q $gy0] [q $gx1] [q $gy1]
 kit subconn_guard_draw
-foreach gx [list $gx0 $gx1] {
-    box values [q [expr {$gx - 0.085}]] [q [expr {$gy0 + 0.3}]] [q [expr {$gx + 0.085}]] [q [expr {$gy1 - 0.3}]]
-    kit mcon_draw
-}
+ring_metal $gx0 $gy0 $gx1 $gy1
 foreach yl [list $top_y $bottom_y] {
     hwire m1 $yl $gx0 [seg_x 0] 0.5
     hwire m1 $yl [seg_x [expr {$nseg - 1}]] $gx1 0.5
+}
+foreach name {RZP RZN} gx [list $gx0 $gx1] {
+    lassign $rz($name) zx0 zy0 zx1 zy1
+    set zx [expr {$name eq "RZP" ? $zx1 : $zx0}]
+    set tie_y [expr {min($zy0, $gy0) - 0.6}]
+    vwire m1 $zx $zy0 $tie_y 0.23
+    vwire m1 $gx $gy0 $tie_y 0.23
+    hwire m1 $tie_y [expr {min($zx, $gx) - 0.115}] [expr {max($zx, $gx) + 0.115}] 0.23
 }
 via 1 $gx0 [expr {$gy1 - 1.0}]; via 2 $gx0 [expr {$gy1 - 1.0}]
 dict set landing vssa [list $gx0 [expr {$gy1 - 1.0}]]
@@ -481,32 +646,51 @@ via 3 $sense_x $bridge_y
 dict set landing sense [list $sense_x $bottom_y]
 
 # trunks: a net on tracks in more than one band, or landing in the capacitor band, runs on
-# metal3 from its highest to its lowest point, one column a net
+# metal3 from its highest to its lowest point; a pair's trunks stand mirrored about the axis
 set taken {}
 dict for {net spot} $landing { lappend taken [lindex $spot 0] }
 set trunks {}
 foreach net [lsort [array names track]] {
     if {[llength $track($net)] > 1 || [dict exists $landing $net]} { lappend trunks $net }
 }
+proc column_free {x} {
+    foreach t $::taken { if {abs($t - $x) < $::pitch(trunk) - 0.01} { return 0 } }
+    return [expr {$x > 1.0 && $x < $::width(all) - 1.0}]
+}
 proc free {want} {
     global taken pitch width
     set best {}
     for {set x 1.0} {$x < $width(all) - 1.0} {set x [expr {$x + $pitch(trunk)}]} {
-        set clear 1
-        foreach t $taken { if {abs($t - $x) < $pitch(trunk) - 0.01} { set clear 0; break } }
-        if {$clear && ($best eq {} || abs($x - $want) < abs($best - $want))} { set best $x }
+        if {[column_free $x] && ($best eq {} || abs($x - $want) < abs($best - $want))} { set best $x }
     }
     lappend taken $best
     return $best
+}
+proc want {net} {
+    set sum 0.0
+    foreach t $::track($net) { set sum [expr {$sum + [lindex $t 1] + [lindex $t 2]}] }
+    return [expr {$sum / (2 * [llength $::track($net)])}]
+}
+foreach {p n} $pairs {
+    if {$p ni $trunks || $n ni $trunks || [dict exists $landing $p] || [dict exists $landing $n]} { continue }
+    set d0 [expr {abs([want $p] - $axis(all))}]
+    set best {}
+    for {set d [expr {$pitch(trunk) / 2}]} {$d < $width(all) / 2} {set d [expr {$d + $pitch(trunk)}]} {
+        set xl [q [expr {$axis(all) - $d}]]; set xr [q [expr {$axis(all) + $d}]]
+        if {[column_free $xl] && [column_free $xr] && ($best eq {} || abs($d - $d0) < abs($best - $d0))} { set best $d }
+    }
+    set left [expr {[want $p] <= $axis(all) ? $p : $n}]
+    set right [expr {$left eq $p ? $n : $p}]
+    set column($left) [q [expr {$axis(all) - $best}]]
+    set column($right) [q [expr {$axis(all) + $best}]]
+    lappend taken $column($left) $column($right)
 }
 foreach net $trunks {
     if {[dict exists $landing $net]} {
         lassign [dict get $landing $net] tx ty
         set low $ty
     } else {
-        set sum 0.0
-        foreach t $track($net) { set sum [expr {$sum + [lindex $t 1] + [lindex $t 2]}] }
-        set tx [free [expr {$sum / (2 * [llength $track($net)])}]]
+        set tx [expr {[info exists column($net)] ? $column($net) : [free [want $net]]}]
         set low 1e9
     }
     set high -1e9

@@ -173,8 +173,9 @@ signoff: all
 	signoff run signoff/ota.toml || status=1; \
 	exit $$status
 
-# own measurement scripts: short tests with known answers
-unit:
+# own measurement scripts: short tests with known answers; the layout's centroid test reads
+# the drawn OTA's extraction
+unit: extracted
 	@passed=0; failed=0; \
 	for test in tests/*.test; do \
 	  if tclsh $$test; then passed=$$((passed+1)); else failed=$$((failed+1)); echo "FAILED: $$test"; fi; \

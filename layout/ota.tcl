@@ -1,19 +1,21 @@
 # OTA of xschem/ota.sch, drawn with the kit's device generators (magic::gencell).
-# Devices stand in bands, each band mirror-symmetric about one vertical axis shared by all.
+# Devices stand in bands whose matched devices stand about one vertical axis shared by all.
 # Above each band run its drain and source tracks (metal2), below it its gate tracks, reached
 # by straight metal1 stubs that hop over guard rings on metal2; a net in more than one band
 # runs on a metal3 trunk. The two nets of a differential pair run on adjacent tracks between
 # two tracks of the band's shield net, and on trunks mirrored about the axis.
-# Matching: every matched pair has its centroid on the axis. The input pair is one row of
-# fingers (30 + 30) with a tail-tied dummy at each end; the sinks MSP/MSN with the CMFB
-# diodes MDC/MDX at their centre; the cascodes, the second stage and its loads, the error
-# amplifier's tails, the first stage's loads MLP/MLN (five fingers each, unequal positions
-# with one centroid) and the tail stand about the axis, split into mirrored halves where a
-# band holds more than one pair. The error pair MES/MEV stands in four abutted wells,
-# MES MEV MEV MES (each well tied to its device's source). MBD and MBA (one finger each, as
-# in the schematic) stand at the centre of the load band. Each nulling resistor stands beside
-# its own Miller capacitor, the capacitors mirrored at the two ends of the bottom band; the
-# sense resistors are interleaved segments (P N N P) between two dummy segments.
+# Matching: the matched pairs' centroids stand on the axis (layout/centroids.tcl checks them
+# from the extraction). The input pair is one row of fingers (30 + 30) with a tail-tied dummy
+# at each end; the sinks MSP/MSN have the CMFB diodes MDC/MDX side by side at their centre;
+# the cascodes and the second stage stand in mirrored halves on either side of the sinks;
+# the error pair MES/MEV stands in four abutted wells, MES MEV MEV MES, each tied to its
+# device's source, between the halves of the p cascodes. In the load band, MBA, MBD and an
+# MBD-sized dummy stand at the centre (one finger each, as in the schematic), the first
+# stage's loads MLP/MLN (five fingers each) on either side at unequal positions with one
+# centroid, then the error amplifier's tails, the second stage's loads and the tail, each
+# in mirrored groups. Each nulling resistor stands beside its own Miller capacitor, the
+# capacitors mirrored at the two ends of the bottom band with their bottom plates outward;
+# the sense resistors are interleaved segments (P N N P) between two dummy segments.
 # Every island has its own guard ring (n tap in the pfets' well, p tap for the rest) with
 # metal1 and contacts all round, tied at both ends to its well's track; a p-tap ring with
 # metal1 all round encloses the pfet bands and is tied to vssa along its bottom side. Dummy

@@ -542,8 +542,9 @@ foreach name {CCP CSP CSN CCN} {
     set cap_top($name) [lindex $bbox 3]
     set strip_bottom($name) [lindex $strip 1]
 }
-# Miller capacitors: the output trunk runs into the bottom plate's strip
-foreach name {CCP CCN} {
+# outputs: the trunk lands on the sense capacitor's bottom-plate strip, the nearer to the
+# axis; the bottom line below joins it to the Miller capacitor's
+foreach name {CSP CSN} {
     lassign $capacitor($name) side top bottom
     set yt $cap_top($name)
     vwire m3 $strip_x($name) [expr {$yt - 0.5}] [expr {$yt + 0.2}] 0.4

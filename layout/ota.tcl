@@ -17,9 +17,10 @@
 # capacitors mirrored at the two ends of the bottom band with their bottom plates outward;
 # the sense resistors are interleaved segments (P N N P) between two dummy segments.
 # Every island has its own guard ring (n tap in the pfets' well, p tap for the rest) with
-# metal1 and contacts all round, tied at both ends to its well's track; a p-tap ring with
-# metal1 all round encloses the pfet bands and is tied to vssa along its bottom side. Dummy
-# fingers are shorted to the well. Positions follow from the devices' drawn sizes.
+# metal1 and contacts all round, tied at both ends to its well's track; a p-tap ring like it
+# stands round the input pair's well, tied to vssa at both ends, and another encloses the pfet
+# bands, tied to vssa along its bottom side. Dummy fingers are shorted to the well. Positions
+# follow from the devices' drawn sizes.
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 # Writes build/layout/ota.gds and the .mag cells beside it.
@@ -137,6 +138,8 @@ set gap(island) 3.2      ;# between the devices of two islands
 set gap(piece) 0.3
 set gap(caps) 2.0
 set hop 0.5              ;# a stub's via1 to the centre of the ring it hops over
+set margin(sub) 1.0      ;# a well's ring to the p-tap ring round it
+set substrate_ring {MINP} ;# the islands of these devices get a p-tap ring round their well
 set clear(mim) 1.8       ;# an unrelated metal3 stays 1.34 um from a MIM plate (capm.11)
 
 # the tables, by name
@@ -325,13 +328,17 @@ foreach band $bands {
     set calls [expand [lrange $band 2 end]]
     set gates {}
     set drains {}
+    set extra 0.0
+    foreach island [lrange $band 2 end] {
+        foreach name [lindex $island 1] { if {$name in $substrate_ring} { set extra $margin(sub); lappend drains vssa } }
+    }
     foreach call $calls {
         lassign $call island kind model fw l n up down
         lappend gates {*}$down
         lappend drains {*}$up [lindex $island 0]
     }
     set gate_rows [stack [rows [order $gates] $shield] [expr {$y + 0.5}]]
-    set base [expr {[lindex $gate_rows end 1] + 0.5 + 0.7 + $margin(res)}]
+    set base [expr {[lindex $gate_rows end 1] + 0.5 + 0.7 + $margin(res) + $extra}]
     # devices, left to right; an island's pieces share one ring
     set x 0.0
     set pieces {}
@@ -363,7 +370,7 @@ foreach band $bands {
     # the band's height: the tallest ring, then the drain and source tracks
     set top $base
     foreach piece $pieces { set top [expr {max($top, [lindex [bounds [lindex $piece 0]] 3])}] }
-    set drain_rows [stack [rows [order $drains] $shield] [expr {$top + $margin(res) + 0.7 + 0.5}]]
+    set drain_rows [stack [rows [order $drains] $shield] [expr {$top + $margin(res) + $extra + 0.7 + 0.5}]]
     set y [expr {[lindex $drain_rows end 1] + 0.5 + 1.0}]
     # room for the p-tap ring round the pfet bands, under the first pfet band
     if {[incr nband] == 1} {
@@ -414,10 +421,16 @@ proc pin {net x y0 y1} {
         if {$snet eq $net || $x <= $sx0 + 0.3 || $x >= $sx1 - 0.3} { continue }
         if {($sy - $y0) * $dir > 0 && ($y1 - $sy) * $dir > 0} { lappend hops $sy }
     }
-    set at $y0
+    # rings closer than two hops share one jumper
+    set spans {}
     foreach sy [lsort -real [expr {$dir > 0 ? "-increasing" : "-decreasing"}] $hops] {
         set a [expr {$sy - $dir * $::hop}]
         set b [expr {$sy + $dir * $::hop}]
+        if {$spans ne {} && ($a - [lindex $spans end 1]) * $dir < 0.6} { lset spans end 1 $b } else { lappend spans [list $a $b] }
+    }
+    set at $y0
+    foreach span $spans {
+        lassign $span a b
         vwire m1 $x $at $a
         stub_via $x $a
         vwire m2 $x $a $b 0.26
@@ -454,6 +467,7 @@ foreach entry $bandlist {
         dict lappend ring [lindex $call 0] [bounds $inst]
     }
     set boxes {}
+    set substrate {}
     set ext [list 1e9 -1e9]
     dict for {island list} $ring {
         lassign $island well names
@@ -464,6 +478,13 @@ foreach entry $bandlist {
         set box [list [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]]
         dict set boxes $island $box
         lappend sides [list [lindex $box 1] [lindex $box 0] [lindex $box 2] $well] [list [lindex $box 3] [lindex $box 0] [lindex $box 2] $well]
+        foreach name $names {
+            if {$name ni $substrate_ring} { continue }
+            lassign $box x0 y0 x1 y1
+            set box [list [expr {$x0 - $margin(sub)}] [expr {$y0 - $margin(sub)}] [expr {$x1 + $margin(sub)}] [expr {$y1 + $margin(sub)}]]
+            dict set substrate $island $box
+            lappend sides [list [lindex $box 1] [lindex $box 0] [lindex $box 2] vssa] [list [lindex $box 3] [lindex $box 0] [lindex $box 2] vssa]
+        }
         set band_x0 [expr {min($band_x0, [lindex $box 0])}]
         set band_x1 [expr {max($band_x1, [lindex $box 2])}]
         set ext [list [expr {min([lindex $ext 0], [lindex $box 0])}] [expr {max([lindex $ext 1], [lindex $box 2])}]]
@@ -516,6 +537,15 @@ foreach entry $bandlist {
         ring_metal $x0 $y0 $x1 $y1
         pin $well $x0 [expr {$y0 + 0.3}] [row_y $drain_rows $well]
         pin $well $x1 [expr {$y0 + 0.3}] [row_y $drain_rows $well]
+    }
+    # p-tap rings round the wells that substrate_ring names, tied at both ends to vssa
+    dict for {island box} $substrate {
+        lassign $box x0 y0 x1 y1
+        box values [q $x0] [q $y0] [q $x1] [q $y1]
+        kit subconn_guard_draw
+        ring_metal $x0 $y0 $x1 $y1
+        pin vssa $x0 [expr {$y0 + 0.3}] [row_y $drain_rows vssa]
+        pin vssa $x1 [expr {$y0 + 0.3}] [row_y $drain_rows vssa]
     }
 }
 

@@ -92,8 +92,8 @@ the drawing before the redraw (2a86ba5):
 
 Every run found one unity crossing. The redraw costs 0.46 to 0.57 deg: the first stage's
 outputs carry 14 to 16 fF more (their trunks now reach the nulling resistors in the bottom
-band, and their tracks lie between shield tracks), the outputs 24 fF and the tail 18 fF. The signoff run holds the row open ("bias,
-intcap has no layout yet"): only the OTA is drawn.
+band, and their tracks lie between shield tracks), the outputs 24 fF and the tail 18 fF. The
+signoff run holds the row open ("bias, intcap has no layout yet"): only the OTA is drawn.
 
 ## Extracted wiring at the OTA's nets
 

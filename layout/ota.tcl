@@ -272,11 +272,6 @@ proc rows {nets shield} {
     if {$paired ne {} || $shield in $nets} { lappend out $shield }
     return $out
 }
-proc mate {net} {
-    set i [lsearch -exact $::pairs $net]
-    if {$i < 0} { return {} }
-    return [lindex $::pairs [expr {$i % 2 ? $i - 1 : $i + 1}]]
-}
 # the track a net's stubs land on: its first in the band
 proc row_y {rows net} {
     foreach r $rows { if {[lindex $r 0] eq $net} { return [lindex $r 1] } }

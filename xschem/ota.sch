@@ -101,12 +101,12 @@ C {lab_wire.sym} 480 -860 0 0 {name=l5 lab=sba}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 460 -800 0 0 {name=MBA L=0.5 W=2 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 480 -770 480 -310 {lab=vbnc}
 C {lab_wire.sym} 480 -620 0 0 {name=l6 lab=vbnc}
-C {sky130_fd_pr/nfet3_01v8.sym} 500 -280 0 1 {name=MBN L=2 W=0.5 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 -280 0 1 {name=MBN L=2 W=0.7 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 -250 480 -160 {lab=vssa}
 N 520 -280 640 -280 {lab=vbnc}
 N 560 -280 560 -340 {lab=vbnc}
 N 560 -340 480 -340 {lab=vbnc}
-C {sky130_fd_pr/nfet3_01v8.sym} 660 -280 0 0 {name=MBC L=2 W=0.5 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 -280 0 0 {name=MBC L=2 W=0.7 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 680 -250 680 -160 {lab=vssa}
 N 680 -310 680 -370 {lab=bc}
 C {lab_wire.sym} 680 -340 0 0 {name=l7 lab=bc}
@@ -114,7 +114,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 660 -400 0 0 {name=MSC L=0.15 W=2 nf=1 mult=1 bo
 C {lab_pin.sym} 640 -400 0 0 {name=l8 lab=pdb_a}
 N 680 -430 680 -770 {lab=vbpc}
 C {lab_wire.sym} 680 -600 0 0 {name=l9 lab=vbpc}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -800 0 0 {name=MBP L=1.5 W=2 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -800 0 0 {name=MBP L=1.6 W=2 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 680 -1000 680 -830 {lab=vdda}
 N 640 -800 640 -740 {lab=vbpc}
 N 640 -740 680 -740 {lab=vbpc}
@@ -141,7 +141,7 @@ C {lab_wire.sym} 1120 -740 0 0 {name=l15 lab=csb}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -640 0 0 {name=MEV L=0.35 W=40 nf=4 mult=1 body=csb ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1120 -610 1120 -310 {lab=cmx}
 C {lab_wire.sym} 1120 -480 0 0 {name=l16 lab=cmx}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=MDX L=1 W=7.2 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=MDX L=1 W=10.29 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 -250 1120 -160 {lab=vssa}
 N 1080 -280 1080 -340 {lab=cmx}
 N 1080 -340 1120 -340 {lab=cmx}
@@ -157,7 +157,7 @@ C {lab_wire.sym} 1480 -740 0 0 {name=l20 lab=csa}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -640 0 0 {name=MES L=0.35 W=40 nf=4 mult=1 body=csa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 -640 0 0 {name=l21 lab=sense}
 N 1480 -610 1480 -310 {lab=cmo}
-C {sky130_fd_pr/nfet3_01v8.sym} 1460 -280 0 0 {name=MDC L=1 W=7.2 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1460 -280 0 0 {name=MDC L=1 W=10.29 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1480 -250 1480 -160 {lab=vssa}
 N 1440 -280 1440 -340 {lab=cmo}
 N 1440 -340 1480 -340 {lab=cmo}
@@ -214,7 +214,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2360 -460 0 0 {name=MCNP L=0.25 W=20 nf=4 mult=1
 C {lab_pin.sym} 2340 -460 0 0 {name=l35 lab=vbnc}
 N 2380 -430 2380 -310 {lab=foldp}
 C {lab_wire.sym} 2380 -330 0 0 {name=l36 lab=foldp}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 -280 0 0 {name=MSP L=1 W=28 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2360 -280 0 0 {name=MSP L=1 W=40 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2380 -250 2380 -160 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 2560 -920 0 0 {name=MWLN L=0.3 W=60 nf=5 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -920 0 0 {name=l37 lab=pd_a}
@@ -233,7 +233,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2560 -460 0 0 {name=MCNN L=0.25 W=20 nf=4 mult=1
 C {lab_pin.sym} 2540 -460 0 0 {name=l43 lab=vbnc}
 N 2580 -430 2580 -310 {lab=foldn}
 C {lab_wire.sym} 2580 -330 0 0 {name=l44 lab=foldn}
-C {sky130_fd_pr/nfet3_01v8.sym} 2560 -280 0 0 {name=MSN L=1 W=28 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2560 -280 0 0 {name=MSN L=1 W=40 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -280 0 0 {name=l45 lab=cmi}
 N 2580 -250 2580 -160 {lab=vssa}
 N 2380 -540 2760 -540 {lab=o1p}

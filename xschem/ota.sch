@@ -138,10 +138,10 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -800 0 0 {name=MEB L=0.5 W=16 nf=4 mult
 C {lab_pin.sym} 1080 -800 0 0 {name=l14 lab=ib}
 N 1120 -770 1120 -670 {lab=csb}
 C {lab_wire.sym} 1120 -740 0 0 {name=l15 lab=csb}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -640 0 0 {name=MEV L=0.35 W=40 nf=4 mult=1 body=csb ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -640 0 0 {name=MEV L=0.35 W=80 nf=8 mult=1 body=csb ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1120 -610 1120 -310 {lab=cmx}
 C {lab_wire.sym} 1120 -480 0 0 {name=l16 lab=cmx}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=MDX L=1 W=10.29 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=MDX L=0.8 W=9.26 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 -250 1120 -160 {lab=vssa}
 N 1080 -280 1080 -340 {lab=cmx}
 N 1080 -340 1120 -340 {lab=cmx}
@@ -154,14 +154,14 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -800 0 0 {name=MEA L=0.5 W=16 nf=4 mult
 C {lab_pin.sym} 1440 -800 0 0 {name=l19 lab=ib}
 N 1480 -770 1480 -670 {lab=csa}
 C {lab_wire.sym} 1480 -740 0 0 {name=l20 lab=csa}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -640 0 0 {name=MES L=0.35 W=40 nf=4 mult=1 body=csa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -640 0 0 {name=MES L=0.35 W=80 nf=8 mult=1 body=csa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 -640 0 0 {name=l21 lab=sense}
 N 1480 -610 1480 -310 {lab=cmo}
-C {sky130_fd_pr/nfet3_01v8.sym} 1460 -280 0 0 {name=MDC L=1 W=10.29 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1460 -280 0 0 {name=MDC L=0.8 W=9.26 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1480 -250 1480 -160 {lab=vssa}
 N 1440 -280 1440 -340 {lab=cmo}
 N 1440 -340 1480 -340 {lab=cmo}
-C {sky130_fd_pr/res_high_po.sym} 1270 -720 1 0 {name=RDEG W=1.41 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1270 -720 1 0 {name=RDEG W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1270 -740 0 1 {name=l22 lab=vssa}
 N 1300 -720 1480 -720 {lab=csa}
 N 1120 -720 1240 -720 {lab=csb}
@@ -214,7 +214,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2360 -460 0 0 {name=MCNP L=0.25 W=20 nf=4 mult=1
 C {lab_pin.sym} 2340 -460 0 0 {name=l35 lab=vbnc}
 N 2380 -430 2380 -310 {lab=foldp}
 C {lab_wire.sym} 2380 -330 0 0 {name=l36 lab=foldp}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 -280 0 0 {name=MSP L=1 W=40 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2360 -280 0 0 {name=MSP L=0.8 W=36 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2380 -250 2380 -160 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 2560 -920 0 0 {name=MWLN L=0.3 W=60 nf=5 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -920 0 0 {name=l37 lab=pd_a}
@@ -233,7 +233,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2560 -460 0 0 {name=MCNN L=0.25 W=20 nf=4 mult=1
 C {lab_pin.sym} 2540 -460 0 0 {name=l43 lab=vbnc}
 N 2580 -430 2580 -310 {lab=foldn}
 C {lab_wire.sym} 2580 -330 0 0 {name=l44 lab=foldn}
-C {sky130_fd_pr/nfet3_01v8.sym} 2560 -280 0 0 {name=MSN L=1 W=40 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2560 -280 0 0 {name=MSN L=0.8 W=36 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -280 0 0 {name=l45 lab=cmi}
 N 2580 -250 2580 -160 {lab=vssa}
 N 2380 -540 2760 -540 {lab=o1p}
@@ -296,9 +296,9 @@ N 3700 -390 3700 -360 {lab=outn}
 N 3700 -450 3700 -530 {lab=sense}
 N 3700 -530 3920 -530 {lab=sense}
 C {lab_wire.sym} 3820 -530 0 0 {name=l60 lab=sense}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -640 2 1 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -640 2 1 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 N 3920 -700 3920 -670 {lab=outp}
 N 3920 -610 3920 -530 {lab=sense}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -420 0 0 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -420 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 N 3920 -450 3920 -530 {lab=sense}
 N 3920 -390 3920 -360 {lab=outn}

@@ -8,7 +8,7 @@ T {ota: fully differential two-stage OTA. Folded-cascode pfet input stage, commo
 T {The folding sinks MSP and MSN take their whole current from cmi, so the CMFB can pull back outputs stuck at either rail.
 Every mirror pfet has its own pd switch (MW..., L 0.3) in its source, 3 times its mirror's width, so all mirror sources see the same drop.
 pd_a high and pdb_a low: the switches open, MSC cuts the bias chain, and the clamps hold ib, vbpc at vdda and vbnc, cmo, cmi, o1p, o1n at vssa.
-Sizes in um: 1 x W / L with W the total over nf fingers.} -100 -1240 0 0 0.35 0.35 {}
+Sizes in um: 1 x W / L with W the total over nf fingers; a layout draws each device in its nf fingers of W/nf.} -100 -1240 0 0 0.35 0.35 {}
 T {Bias from ib} -80 -1080 0 0 0.5 0.5 {layer=10}
 T {CMFB: error amplifier} 980 -1080 0 0 0.5 0.5 {layer=10}
 T {Input pair and folded-cascode first stage} 1785 -1080 0 0 0.5 0.5 {layer=10}
@@ -21,24 +21,32 @@ L 2 3615 -1090 3615 -130 {dash=8}
 T {pd clamp} 90 -890 0 0 0.25 0.25 {}
 T {ib diode 20 uA, unit 4/0.5} 270 -770 0 1 0.25 0.25 {}
 T {10 uA into vbnc} 490 -770 0 0 0.25 0.25 {}
-T {vbnc diode, long L
-for vgs near 1.2 V} 500 -250 0 0 0.25 0.25 {}
+T {vbnc diode, long L;
+W 0.7: vbnc 1.15 V
+slow and hot, room
+for MBA's vdsat} 500 -250 0 0 0.25 0.25 {}
 T {copy of MBN,
-10 uA into vbpc} 690 -250 0 0 0.25 0.25 {}
+10 uA into vbpc;
+its vdsat falls with vbnc} 690 -250 0 0 0.25 0.25 {}
 T {pd series switch} 690 -370 0 0 0.25 0.25 {}
-T {vbpc diode, long L} 690 -770 0 0 0.25 0.25 {}
+T {vbpc diode, long L; L 1.6 splits
+slow-hot room of MBC and MLP} 690 -770 0 0 0.25 0.25 {}
 T {pd clamp} 890 -890 0 0 0.25 0.25 {}
 T {pd clamp} 390 -430 0 0 0.25 0.25 {}
 T {error tail 80 uA, 4 units} 1130 -770 0 0 0.25 0.25 {}
 T {error tail 80 uA, 4 units} 1490 -770 0 0 0.25 0.25 {}
-T {error pair, vcm side} 1130 -610 0 0 0.25 0.25 {}
+T {error pair, vcm side; 4 times
+the area of 40/0.35: output CM
+spread 2.1 mV sigma} 1130 -610 0 0 0.25 0.25 {}
 T {error pair, sense side} 1490 -610 0 0 0.25 0.25 {}
 T {degeneration
-about 620 ohm,
-sets CM loop gain} 1310 -705 0 0 0.25 0.25 {}
+about 2.1 kohm,
+sets CM loop gain
+with the wide pair} 1310 -705 0 0 0.25 0.25 {}
 T {balance diode} 1130 -250 0 0 0.25 0.25 {}
 T {cmo diode,
-sinks are 3.9 times} 1490 -250 0 0 0.25 0.25 {}
+sinks are 3.9 times;
+wide for low cmo under MES} 1490 -250 0 0 0.25 0.25 {}
 T {pd clamp} 1630 -460 0 0 0.25 0.25 {}
 T {pd clamp} 1990 -215 0 0 0.25 0.25 {}
 T {tail 400 uA, 20 units} 2090 -770 0 0 0.25 0.25 {}
@@ -50,8 +58,10 @@ T {pfet cascode 90 uA} 2390 -650 0 0 0.25 0.25 {}
 T {pfet cascode 90 uA} 2590 -650 0 0 0.25 0.25 {}
 T {nfet cascode 90 uA} 2390 -430 0 0 0.25 0.25 {}
 T {nfet cascode 90 uA} 2590 -430 0 0 0.25 0.25 {}
-T {sink 285 uA, vdsat 0.25 V,
-large area for flicker} 2390 -250 0 0 0.25 0.25 {}
+T {sink 285 uA, area
+for flicker; W 44:
+vds under lower vbnc;
+L 0.8: less load on cmi} 2390 -250 0 0 0.25 0.25 {}
 T {sink 285 uA} 2590 -250 0 0 0.25 0.25 {}
 T {load 440 uA, 20 units} 3050 -770 0 0 0.25 0.25 {}
 T {load 440 uA, 20 units} 3490 -770 0 0 0.25 0.25 {}
@@ -64,7 +74,8 @@ CCP: Cc 1.2 pF, bottom plate on output} 2780 -585 0 0 0.25 0.25 {}
 T {RZN: nulling, about 500 ohm
 CCN: Cc 1.2 pF, bottom plate on output} 3220 -585 0 0 0.25 0.25 {}
 T {RSP, RSN: sense 40 kohm
-CSP, CSN: sense bypass 0.1 pF} 3710 -520 0 0 0.25 0.25 {}
+CSP, CSN: sense bypass 0.4 pF,
+scaled with the error pair's gate} 3710 -520 0 0 0.25 0.25 {}
 C {ipin.sym} 1800 -680 0 0 {name=p1 lab=inp}
 C {ipin.sym} 1800 -600 0 0 {name=p2 lab=inn}
 C {opin.sym} 4120 -700 0 0 {name=p3 lab=outp}
@@ -138,10 +149,10 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -800 0 0 {name=MEB L=0.5 W=16 nf=4 mult
 C {lab_pin.sym} 1080 -800 0 0 {name=l14 lab=ib}
 N 1120 -770 1120 -670 {lab=csb}
 C {lab_wire.sym} 1120 -740 0 0 {name=l15 lab=csb}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -640 0 0 {name=MEV L=0.35 W=80 nf=8 mult=1 body=csb ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -640 0 0 {name=MEV L=0.35 W=160 nf=16 mult=1 body=csb ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1120 -610 1120 -310 {lab=cmx}
 C {lab_wire.sym} 1120 -480 0 0 {name=l16 lab=cmx}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=MDX L=0.8 W=9.26 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -280 0 0 {name=MDX L=0.8 W=11.32 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 -250 1120 -160 {lab=vssa}
 N 1080 -280 1080 -340 {lab=cmx}
 N 1080 -340 1120 -340 {lab=cmx}
@@ -154,14 +165,14 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -800 0 0 {name=MEA L=0.5 W=16 nf=4 mult
 C {lab_pin.sym} 1440 -800 0 0 {name=l19 lab=ib}
 N 1480 -770 1480 -670 {lab=csa}
 C {lab_wire.sym} 1480 -740 0 0 {name=l20 lab=csa}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -640 0 0 {name=MES L=0.35 W=80 nf=8 mult=1 body=csa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 -640 0 0 {name=MES L=0.35 W=160 nf=16 mult=1 body=csa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 -640 0 0 {name=l21 lab=sense}
 N 1480 -610 1480 -310 {lab=cmo}
-C {sky130_fd_pr/nfet3_01v8.sym} 1460 -280 0 0 {name=MDC L=0.8 W=9.26 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1460 -280 0 0 {name=MDC L=0.8 W=11.32 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1480 -250 1480 -160 {lab=vssa}
 N 1440 -280 1440 -340 {lab=cmo}
 N 1440 -340 1480 -340 {lab=cmo}
-C {sky130_fd_pr/res_high_po.sym} 1270 -720 1 0 {name=RDEG W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1270 -720 1 0 {name=RDEG W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1270 -740 0 1 {name=l22 lab=vssa}
 N 1300 -720 1480 -720 {lab=csa}
 N 1120 -720 1240 -720 {lab=csb}
@@ -214,7 +225,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2360 -460 0 0 {name=MCNP L=0.25 W=20 nf=4 mult=1
 C {lab_pin.sym} 2340 -460 0 0 {name=l35 lab=vbnc}
 N 2380 -430 2380 -310 {lab=foldp}
 C {lab_wire.sym} 2380 -330 0 0 {name=l36 lab=foldp}
-C {sky130_fd_pr/nfet3_01v8.sym} 2360 -280 0 0 {name=MSP L=0.8 W=36 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2360 -280 0 0 {name=MSP L=0.8 W=44 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2380 -250 2380 -160 {lab=vssa}
 C {sky130_fd_pr/pfet3_01v8.sym} 2560 -920 0 0 {name=MWLN L=0.3 W=60 nf=5 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -920 0 0 {name=l37 lab=pd_a}
@@ -233,7 +244,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2560 -460 0 0 {name=MCNN L=0.25 W=20 nf=4 mult=1
 C {lab_pin.sym} 2540 -460 0 0 {name=l43 lab=vbnc}
 N 2580 -430 2580 -310 {lab=foldn}
 C {lab_wire.sym} 2580 -330 0 0 {name=l44 lab=foldn}
-C {sky130_fd_pr/nfet3_01v8.sym} 2560 -280 0 0 {name=MSN L=0.8 W=36 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2560 -280 0 0 {name=MSN L=0.8 W=44 nf=4 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 -280 0 0 {name=l45 lab=cmi}
 N 2580 -250 2580 -160 {lab=vssa}
 N 2380 -540 2760 -540 {lab=o1p}
@@ -296,9 +307,9 @@ N 3700 -390 3700 -360 {lab=outn}
 N 3700 -450 3700 -530 {lab=sense}
 N 3700 -530 3920 -530 {lab=sense}
 C {lab_wire.sym} 3820 -530 0 0 {name=l60 lab=sense}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -640 2 1 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -640 2 1 {name=CSP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 N 3920 -700 3920 -670 {lab=outp}
 N 3920 -610 3920 -530 {lab=sense}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -420 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -420 0 0 {name=CSN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 N 3920 -450 3920 -530 {lab=sense}
 N 3920 -390 3920 -360 {lab=outn}

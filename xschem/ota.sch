@@ -20,16 +20,18 @@ L 2 2720 -1090 2720 -130 {dash=8}
 L 2 3615 -1090 3615 -130 {dash=8}
 T {pd clamp} 90 -890 0 0 0.25 0.25 {}
 T {ib diode 20 uA, unit 4/0.5} 270 -770 0 1 0.25 0.25 {}
-T {10 uA into vbnc} 490 -770 0 0 0.25 0.25 {}
+T {20 uA into vbnc;
+MBD's own size,
+for a close match} 490 -770 0 0 0.25 0.25 {}
 T {vbnc diode, long L;
-W 0.7: vbnc 1.15 V
+W 1.4: vbnc 1.08 V
 slow and hot, room
 for MBA's vdsat} 500 -250 0 0 0.25 0.25 {}
 T {copy of MBN,
-10 uA into vbpc;
+20 uA into vbpc;
 its vdsat falls with vbnc} 690 -250 0 0 0.25 0.25 {}
 T {pd series switch} 690 -370 0 0 0.25 0.25 {}
-T {vbpc diode, long L; L 1.6 splits
+T {vbpc diode, long L; L 1.75 splits
 slow-hot room of MBC and MLP} 690 -770 0 0 0.25 0.25 {}
 T {pd clamp} 890 -890 0 0 0.25 0.25 {}
 T {pd clamp} 390 -430 0 0 0.25 0.25 {}
@@ -104,20 +106,20 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 -800 0 1 {name=MBD L=0.5 W=4 nf=1 mult=1
 N 280 -770 280 -740 {lab=ib}
 N 320 -800 440 -800 {lab=ib}
 N 360 -800 360 -740 {lab=ib}
-C {sky130_fd_pr/pfet3_01v8.sym} 460 -920 0 0 {name=MWBA L=0.3 W=6 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 460 -920 0 0 {name=MWBA L=0.3 W=12 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -920 0 0 {name=l4 lab=pd_a}
 N 480 -1000 480 -950 {lab=vdda}
 N 480 -890 480 -830 {lab=sba}
 C {lab_wire.sym} 480 -860 0 0 {name=l5 lab=sba}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 460 -800 0 0 {name=MBA L=0.5 W=2 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 460 -800 0 0 {name=MBA L=0.5 W=4 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 480 -770 480 -310 {lab=vbnc}
 C {lab_wire.sym} 480 -620 0 0 {name=l6 lab=vbnc}
-C {sky130_fd_pr/nfet3_01v8.sym} 500 -280 0 1 {name=MBN L=2 W=0.7 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 -280 0 1 {name=MBN L=2 W=1.4 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 -250 480 -160 {lab=vssa}
 N 520 -280 640 -280 {lab=vbnc}
 N 560 -280 560 -340 {lab=vbnc}
 N 560 -340 480 -340 {lab=vbnc}
-C {sky130_fd_pr/nfet3_01v8.sym} 660 -280 0 0 {name=MBC L=2 W=0.7 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 -280 0 0 {name=MBC L=2 W=1.4 nf=1 mult=1 body=vssa ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 680 -250 680 -160 {lab=vssa}
 N 680 -310 680 -370 {lab=bc}
 C {lab_wire.sym} 680 -340 0 0 {name=l7 lab=bc}
@@ -125,7 +127,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 660 -400 0 0 {name=MSC L=0.15 W=2 nf=1 mult=1 bo
 C {lab_pin.sym} 640 -400 0 0 {name=l8 lab=pdb_a}
 N 680 -430 680 -770 {lab=vbpc}
 C {lab_wire.sym} 680 -600 0 0 {name=l9 lab=vbpc}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -800 0 0 {name=MBP L=1.6 W=2 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -800 0 0 {name=MBP L=1.75 W=4 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 680 -1000 680 -830 {lab=vdda}
 N 640 -800 640 -740 {lab=vbpc}
 N 640 -740 680 -740 {lab=vbpc}

@@ -31,7 +31,7 @@ T {copy of MBN,
 20 uA into vbpc;
 its vdsat falls with vbnc} 690 -250 0 0 0.25 0.25 {}
 T {pd series switch} 690 -370 0 0 0.25 0.25 {}
-T {vbpc diode, long L; L 1.75 splits
+T {vbpc diode, long L; L 1.6 splits
 slow-hot room of MBC and MLP} 690 -770 0 0 0.25 0.25 {}
 T {pd clamp} 890 -890 0 0 0.25 0.25 {}
 T {pd clamp} 390 -430 0 0 0.25 0.25 {}
@@ -127,7 +127,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 660 -400 0 0 {name=MSC L=0.15 W=2 nf=1 mult=1 bo
 C {lab_pin.sym} 640 -400 0 0 {name=l8 lab=pdb_a}
 N 680 -430 680 -770 {lab=vbpc}
 C {lab_wire.sym} 680 -600 0 0 {name=l9 lab=vbpc}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -800 0 0 {name=MBP L=1.75 W=4 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 660 -800 0 0 {name=MBP L=1.6 W=4 nf=1 mult=1 body=vdda ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 680 -1000 680 -830 {lab=vdda}
 N 640 -800 640 -740 {lab=vbpc}
 N 640 -740 680 -740 {lab=vbpc}

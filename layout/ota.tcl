@@ -28,16 +28,16 @@
 # sizes as in xschem/ota.sch (LVS holds the two equal): name model w (total) l nf d g s b
 set mos {
     MBD    pfet_01v8_lvt 4    0.5  1  ib    ib    sbd   vdda
-    MBA    pfet_01v8_lvt 2    0.5  1  vbnc  ib    sba   vdda
-    MBN    nfet_01v8     0.5  2    1  vbnc  vbnc  vssa  vssa
-    MBC    nfet_01v8     0.5  2    1  bc    vbnc  vssa  vssa
+    MBA    pfet_01v8_lvt 4    0.5  1  vbnc  ib    sba   vdda
+    MBN    nfet_01v8     1.4  2    1  vbnc  vbnc  vssa  vssa
+    MBC    nfet_01v8     1.4  2    1  bc    vbnc  vssa  vssa
     MSC    nfet_01v8     2    0.15 1  vbpc  pdb_a bc    vssa
-    MBP    pfet_01v8_lvt 2    1.5  1  vbpc  vbpc  vdda  vdda
+    MBP    pfet_01v8_lvt 4    1.6  1  vbpc  vbpc  vdda  vdda
     MTAIL  pfet_01v8_lvt 80   0.5  20 tail  ib    stail vdda
     MINP   pfet_01v8_lvt 300  0.35 30 foldp inp   tail  tail
     MINN   pfet_01v8_lvt 300  0.35 30 foldn inn   tail  tail
-    MSP    nfet_01v8     28   1    4  foldp cmi   vssa  vssa
-    MSN    nfet_01v8     28   1    4  foldn cmi   vssa  vssa
+    MSP    nfet_01v8     44   0.8  4  foldp cmi   vssa  vssa
+    MSN    nfet_01v8     44   0.8  4  foldn cmi   vssa  vssa
     MCNP   nfet_01v8     20   0.25 4  o1p   vbnc  foldp vssa
     MCNN   nfet_01v8     20   0.25 4  o1n   vbnc  foldn vssa
     MCPP   pfet_01v8_lvt 24   0.35 4  o1p   vbpc  lp    vdda
@@ -50,10 +50,10 @@ set mos {
     ML2N   pfet_01v8_lvt 80   0.5  20 outn  ib    sl2n  vdda
     MEA    pfet_01v8_lvt 16   0.5  4  csa   ib    sea   vdda
     MEB    pfet_01v8_lvt 16   0.5  4  csb   ib    seb   vdda
-    MES    pfet_01v8_lvt 40   0.35 4  cmo   sense csa   csa
-    MEV    pfet_01v8_lvt 40   0.35 4  cmx   vcm   csb   csb
-    MDC    nfet_01v8     7.2  1    1  cmo   cmo   vssa  vssa
-    MDX    nfet_01v8     7.2  1    1  cmx   cmx   vssa  vssa
+    MES    pfet_01v8_lvt 160  0.35 16 cmo   sense csa   csa
+    MEV    pfet_01v8_lvt 160  0.35 16 cmx   vcm   csb   csb
+    MDC    nfet_01v8     11.32 0.8 1  cmo   cmo   vssa  vssa
+    MDX    nfet_01v8     11.32 0.8 1  cmx   cmx   vssa  vssa
     MPB    pfet_01v8     1    0.15 1  ib    pdb_a vdda  vdda
     MPC    pfet_01v8     1    0.15 1  vbpc  pdb_a vdda  vdda
     MNC    nfet_01v8     1    0.15 1  vbnc  pd_a  vssa  vssa
@@ -62,7 +62,7 @@ set mos {
     MNP    nfet_01v8     1    0.15 1  o1p   pd_a  vssa  vssa
     MNN    nfet_01v8     1    0.15 1  o1n   pd_a  vssa  vssa
     MWBD   pfet_01v8     12   0.3  1  sbd   pd_a  vdda  vdda
-    MWBA   pfet_01v8     6    0.3  1  sba   pd_a  vdda  vdda
+    MWBA   pfet_01v8     12   0.3  1  sba   pd_a  vdda  vdda
     MWTAIL pfet_01v8     240  0.3  20 stail pd_a  vdda  vdda
     MWLP   pfet_01v8     60   0.3  5  slp   pd_a  vdda  vdda
     MWLN   pfet_01v8     60   0.3  5  sln   pd_a  vdda  vdda
@@ -75,15 +75,15 @@ set mos {
 set res {
     RZP   1    o1p   zp
     RZN   1    o1n   zn
-    RDEG  1.5  csa   csb
+    RDEG  8    csa   csb
     RSP   174  outp  sense
     RSN   174  outn  sense
 }
 set cap {
     CCP   24.5 zp    outp
     CCN   24.5 zn    outn
-    CSP   7    sense outp
-    CSN   7    sense outn
+    CSP   14   sense outp
+    CSN   14   sense outn
 }
 set sense_segments 8   ;# RSP and RSN fold into 8 segments each, interleaved
 
@@ -107,10 +107,10 @@ set bands {
     }
     {MES vdda
         {vdda {MCPP MCPN} "a|AA|BB"}
-        {csa {MES} "aAAa"}
-        {csb {MEV} "aAAa"}
-        {csb {MEV} "aAAa"}
-        {csa {MES} "aAAa"}
+        {csa {MES} "aAAAAAAAAa"}
+        {csb {MEV} "aAAAAAAAAa"}
+        {csb {MEV} "aAAAAAAAAa"}
+        {csa {MES} "aAAAAAAAAa"}
         {vdda {MCPP MCPN} "BB|AA|a"}
     }
     {MINP tail

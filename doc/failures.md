@@ -279,6 +279,18 @@ Fix (fb1b0ff): the model's circuit fault now targets a project row at tt alone, 
 
 With KLU set for every deck (20a7d91), the whole run's noise row gave no value at ss_hot: ngspice 45 stops with "Noise simulation is not (yet) supported with 'option KLU'" (`signoff run signoff/cascodeladder.toml` at 20a7d91, the spec check's error). Cause: the solver option reaches every deck through the configuration's [spice] options. Fix (62ef298): benches/noise.sp sets `.option sparse` after the configuration's options, so its trim search and .noise run on the sparse solver; `signoff sim ... noise --corner tt,ss_hot` then read 339.7 and 395.3 uVrms, the figures of the CI before.
 
-## The OTA's bias mirror out of saturation when hot (open)
+## The OTA's bias mirror out of saturation when hot (design review R21)
 
-The headroom bench at the five corners (run for R17, at a84eb85 and after its fix alike) reads -14.8 mV at slow, 85 C, 1.62 V: the drawn OTA's MBA (pfet_01v8_lvt W 2 L 0.5, 10 uA into the vbnc diode MBN) has too little drain voltage, because MBN is long for a vbnc near 1.2 V and its gate-source voltage grows at the slow corner. The locked headroom row is held at slow, -40 C only, so nothing failed; the project row headroom_corners now holds the other four corners and stands open in signoff/pending. Fix not made yet: it changes the OTA's bias devices and so its layout and extraction.
+The headroom bench at the five corners (run for R17, at a84eb85 and after its fix alike) read -14.8 mV at slow, 85 C, 1.62 V: the drawn OTA's MBA (pfet_01v8_lvt W 2 L 0.5, 10 uA into the vbnc diode MBN) had too little drain voltage, because MBN is long for a vbnc near 1.2 V and its gate-source voltage grows at the slow corner. Over 8 seeds it read -72 to -24 mV; MBC stood at 27 mV and MLP/MLN at 35 mV there, and at fast, 85 C the CMFB pair MES/MEV at 15 mV. The schematic OTA at 2a86ba5 read -10.4 mV at ss_hot (MBA drawn as two 1 um fingers read 4 mV lower, another model bin).
+
+Cause: one chain of diodes shares the supply. MBA's vds is vdda less vbnc; MBC's and MLP's vds add up to vdda less the p cascode's vsg; the sinks' vds is vbnc less the n cascode's vgs; MES's is the sense voltage plus its vsg less cmo. Under mismatch the bias chain's spread came from MBA's current error against MBD (two sizes of lvt device), which reached MBC twice, through MBN's vgs and MBP's vsg.
+
+Fix (6f3ec48, on the schematic; drawn in a6044cf):
+- MBA a copy of MBD (4/0.5, 20 uA, one finger as drawn), its pd switch 12/0.3;
+- MBN and MBC 1.4/2, which puts vbnc at 1.08 V slow and hot; MBP 4/1.6;
+- the folding sinks 44/0.8 and the CMFB diodes 11.32/0.8 (their ratio kept);
+- the CMFB pair MES/MEV 160/0.35 (four times the area, for its share of the output common mode's spread, design review P3), with the degeneration RDEG 1.41 x 8 um and the sense capacitors 14 x 14 um, which hold the CM loop's margin.
+
+Attempts on the way, all on the schematic (`signoff sim ... headroom --schematic` and `stab --corner ff_hot --schematic`): the review's scratch sizing read 46.2 mV at ss_hot (MBC); MBP at L 1.55 read 54.4 mV; a first bias-chain sizing (MBN/MBC W 0.7, sinks 40/1) read 62.6 mV nominal but 15.9 mV at the worst of 8 seeds at ss_hot, with the CM loop at 48.8 deg; MES/MEV 160/0.35 alone took MEV to 32.7 mV at ff_hot and stab_cm to 42.5 deg; MES/MEV 80/0.7 put the error tail MEB at -4.2 mV at ss_cold and stab_cm at 40.1 deg.
+
+With the OTA redrawn to these sizes and extracted (a6044cf, `signoff sim signoff/cascodeladder.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4`): at least 58.5 mV at the five corners (ss_cold, the bias cell's M35; 66.4 mV at ss_hot), and over 8 seeds at least 44.8 mV at ss_cold, 51.9 mV at ss_hot and 57.7 mV at ff_hot. The same drawing read stab_dm 64.0 deg, stab_cm 53.7 deg (ff_hot, `stab --corner ff_hot`), ota_pm 64.2 to 77.3 deg over the five corners, and edge 9.77 to 10.12 MHz with the trim codes unchanged (`ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`). The error pair at four times the area gives 2.1 mV sigma of an OTA's output common mode from the kit's matching constant, about 4.4 mV at 3 sigma for a channel's gate drive: P3's 2 mV would take about 19 times the first area, which the CM loop's margin does not allow with this sense network. The bias diode MBD is unchanged.

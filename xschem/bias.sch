@@ -187,11 +187,11 @@ C {lab_pin.sym} 3780 400 0 0 {name=p601 lab=td}
 C {lab_pin.sym} 3820 400 0 0 {name=p602 lab=vssa}
 C {lab_pin.sym} 3820 370 0 0 {name=p603 lab=tail_b}
 C {lab_pin.sym} 3820 430 0 0 {name=p604 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3680 300 0 0 {name=p605 lab=tail_a}
 C {lab_pin.sym} 3680 360 0 0 {name=p606 lab=tail_b}
 C {lab_pin.sym} 3660 330 0 0 {name=p607 lab=vssa}
-T {degeneration, about 36 kOhm (L 160) between the tail halves: the pair's gm falls several times in weak inversion; at L 70 the wider M23 and the 32 mV replica drop left 52.7 deg at ff_cold (stab bench, lead_pm), at L 160 67.7 deg; so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop} 3600 500 0 0 0.2 0.2 {}
+T {degeneration, about 18 kOhm (L 80) between the tail halves: the pair's gm falls several times in weak inversion, so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop. The loads' and tail halves' mismatch reaches the input through that low gm: at L 160 they carried 79% of the gate drive's spread (9.1 mV sigma at ss, 85 C, 1.98 V, design/lead_shares.tcl); L 80 with the larger loads takes it to 5.5 mV, lead_pm 67.3 deg at ff_hot against 76.3 (stab bench). At L 70 an earlier, wider M23 left 52.7 deg at ff_cold} 3600 500 0 0 0.2 0.2 {}
 T {tail split in two 10 uA halves, W 60 each against W 120 of the diode M21, for a low vdsat: 50 mV of headroom at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 3820 200 0 0 {name=p334 lab=vssa}
 C {lab_pin.sym} 3820 170 0 0 {name=p335 lab=out1}
 C {lab_pin.sym} 3820 230 0 0 {name=p336 lab=tail_b}
 T {lvt pair} 3760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3550 0 0 0 {name=M25 L=2.83 W=22.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 0 0 0 {name=p337 lab=ld}
 C {lab_pin.sym} 3570 0 0 0 {name=p338 lab=vdda}
 C {lab_pin.sym} 3570 -30 0 0 {name=p339 lab=vdda}
 C {lab_pin.sym} 3570 30 0 0 {name=p340 lab=ld}
-T {load diode} 3510 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load diode, twice the area of 16/2 at its W/L: the lvt pfet matches worst (10.9 mV um); L 4 at W/L 8 slowed the mirror too much at wake} 3510 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=M26 L=2.83 W=22.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3780 0 0 0 {name=p341 lab=ld}
 C {lab_pin.sym} 3820 0 0 0 {name=p342 lab=vdda}
 C {lab_pin.sym} 3820 -30 0 0 {name=p343 lab=vdda}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 4030 0 0 0 {name=p501 lab=out1}
 C {lab_pin.sym} 4070 0 0 0 {name=p502 lab=vdda}
 C {lab_pin.sym} 4070 -30 0 0 {name=p503 lab=vdda}
 C {lab_pin.sym} 4070 30 0 0 {name=p504 lab=vlead}
-T {second stage, 20 uA on four load units, twice M25: out1 rests where ld does, so the pair has no systematic offset} 4010 60 0 0 0.2 0.2 {}
+T {second stage, 20 uA on four units of W/L 8, twice the loads' W/L: out1 rests where ld does, so the pair has no systematic offset (L 2 against the loads' 2.83 moves it by under 1 mV of gate drive)} 4010 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4050 200 0 0 {name=M36 L=1 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4030 200 0 0 {name=p505 lab=td}
 C {lab_pin.sym} 4070 200 0 0 {name=p506 lab=vssa}

@@ -313,8 +313,13 @@ if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} 
         set handle [open [file join $work shares.sp] w]
         puts $handle [leadshares::deck $run_text $cells_file $devices $outputs $checks]
         close $handle
+        # ngspice in the work folder, where its own side files land
+        set work [file normalize $work]
         set log [file join $work shares.log]
-        exec ngspice -b [file join $work shares.sp] > $log 2> [file join $work shares.err]
+        set here [pwd]
+        cd $work
+        exec ngspice -b shares.sp > $log 2> shares.err
+        cd $here
         set found [leadshares::read_log [leadshares::read_file $log]]
         foreach output $outputs {
             set power 0.0

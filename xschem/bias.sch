@@ -191,7 +191,7 @@ C {sky130_fd_pr/res_high_po.sym} 3680 330 0 0 {name=RDEG W=1.41 L=80 model=res_h
 C {lab_pin.sym} 3680 300 0 0 {name=p605 lab=tail_a}
 C {lab_pin.sym} 3680 360 0 0 {name=p606 lab=tail_b}
 C {lab_pin.sym} 3660 330 0 0 {name=p607 lab=vssa}
-T {degeneration, about 18 kOhm (L 80) between the tail halves: the pair's gm falls several times in weak inversion, so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop. The loads' and tail halves' mismatch reaches the input through that low gm: at L 160 they carried 79% of the gate drive's spread (9.1 mV sigma at ss, 85 C, 1.98 V, design/lead_shares.tcl); L 80 with the larger loads takes it to 5.5 mV, lead_pm 67.3 deg at ff_hot against 76.3 (stab bench). At L 70 an earlier, wider M23 left 52.7 deg at ff_cold} 3600 500 0 0 0.2 0.2 {}
+T {degeneration, about 18 kOhm (L 80) between the tail halves: the pair's gm falls several times in weak inversion, so the loop's unity gain sits well under the pole at the replica node xa while the tail still slews the Miller capacitor; no DC drop. The loads' and tail halves' mismatch reaches the input through that low gm: at L 160 they carried 79% of the gate drive's spread (9.1 mV sigma at ss, 85 C, 1.98 V, design/lead_shares.tcl); L 80 with the larger loads takes it to 5.5 mV; lead_pm falls from 80.0 and 79.0 to 66.1 and 67.3 deg at ff_cold and ff_hot (stab bench), lead_pm_ends at ff_hot from 78.0 to 66.0 deg. At L 70 an earlier, wider M23 left 52.7 deg at ff_cold} 3600 500 0 0 0.2 0.2 {}
 T {tail split in two 10 uA halves, W 60 each against W 120 of the diode M21, for a low vdsat: 50 mV of headroom at ss_cold under the lvt pair} 3510 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3550 200 0 0 {name=M23 L=2 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3530 200 0 0 {name=p329 lab=xb}

@@ -106,6 +106,40 @@ What it costs: the slowest corner's own die now lies between codes 0 and 1 (10.3
 Merged at 10d075c. Figures on the merge (`signoff sim signoff/cascodeladder.toml band --corner ss_hot,ff_cold --samples 8 -j 4` and `ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3` at e876443): edge_mismatch 9.77 to 10.23 MHz over the 16 seeds, met; edge 9.75 to 10.10 MHz at the five corners (9.75 at ss_hot, the thinnest), edge_code8 9.54 MHz at tt, trim_step 2.82%, atten20 54.9 dB worst, met; the stretch ripple row 1.62 dB at ss_hot (1.53 before), missed as before.
 The clean-clone CI at 10d075c (`.ci/run`, the whole run) met the row; its figures are in doc/results.md.
 
+## The last lobe under mismatch over the supply range (design review R20)
+
+At 2a86ba5, eight seeds at the slow process with vdda 1.98 V read seed 3 at 8.80 MHz (-40 C) and 8.21 MHz (85 C), ripple 2.10 dB: a die whose switches' gate drive (vlead less their virtual grounds' common mode) stands low sinks the last lobe of every code alike, so the trim cannot help. The lobe moves 0.11 dB per mV of gate drive there (slow, 85 C, 1.98 V, code 0: 5 mV less took it from 1.02 to 0.46 dB).
+
+### The gate drive's shares
+
+`tclsh design/lead_shares.tcl` on the nominal band run at slow, 85 C, 1.98 V (tests/lead_shares.test holds its known answers). The output is vlead less the mean of the six integrators' virtual-ground common modes. Each device's sigma comes from the kit's mismatch model, its gain from one .noise run at 1-2 Hz with 1 ohm in series with every gate (each poly resistor from its own noise and its power at the operating point); operating points with 0.1 mV on M27, M26 and M22 agree within 1%.
+
+| device | sigma | gain (mV/mV) | share at 2a86ba5 | share at 00b2b8b |
+|---|---|---|---|---|
+| M25, M26, vlead amplifier loads (lvt 16/2, now 22.6/2.83) | 1.36 / 0.96 mV | 3.8 / 2.2 | 5.19, 5.14 mV (64%) | 2.16, 2.14 mV (31%) |
+| M27, replica (8 x 2.9/0.15 lvt) | 2.93 mV | 1.00 | 2.92 mV (10%) | 2.92 mV (29%) |
+| M22, M22B, tail halves (60/1) | 0.43 mV | 5.9 / 3.1 | 2.58, 2.56 mV (16%) | 1.34, 1.31 mV (12%) |
+| M33, M34, replica sink mirror | 0.52, 0.56 mV | 2.2-2.3 | 1.18, 1.22 mV (3.5%) | the same (10%) |
+| M28, M18, M19, replica currents | 0.40-0.52 mV | 1.1-2.2 | 0.87, 0.87, 0.55 mV (2.2%) | the same (6%) |
+| M24, M23, vlead pair | 0.61, 0.45 mV | 1.3 | 0.78, 0.58 mV (1.1%) | 0.79, 0.59 mV (3.3%) |
+| the OTAs' MEA, MES, MEV, MEB, MDC, MTAIL (six each) | | 0.07-0.19 each | 0.90, 0.71, 0.66, 0.60, 0.50, 0.47 mV (3.2% together) | the same (9%) |
+| the OTAs' MBD (4/0.5 lvt) | 7.7 mV | under 0.002 | 0.02 mV | 0.02 mV |
+| vcm divider R1-R5; replica R1R, R2R | | | 0.05; 0.04 mV | the same |
+| the OTAs' sense resistors, the vcmr sense, the ladder, RDEG, the switches | | | under 0.01 mV | the same |
+| sum in power | | | 9.14 mV | 5.46 mV |
+
+The eight seeds at the same point spread 7.18 mV (sd) at 2a86ba5 and 2.97 mV at 00b2b8b; at slow, -40 C, 1.98 V the sum reads 8.36 and 5.33 mV against 5.38 and 4.21 mV from the seeds. The OTAs' columns were taken before their CMFB pair went to four times its area (a6044cf), which cuts MES/MEV's part by half. The amplifier's devices set the replica's target resistance (its built-in offset over its current), so their error passes one to one into the whole lead: a fixed poly part of the lead would not reduce it.
+
+### Attempts
+
+1. The amplifier's loads and output device M35 as regular pfets, the tail halves 85/1.41: predicted 7.2 mV; the tail took headroom at ss_cold from 60.4 to 46.0 mV for 8% of its share, and the regular M35 put lead_err_mv at 56.6 mV at ss_cold. Not kept.
+2. A fixed poly half of each lead (switches and replica doubled, res_high_po in series): with ideal resistors the lobe moved 0.062 dB per mV against 0.11, but on the schematic at ss_cold, 1.98 V seed 3 read 8.32 MHz and lobes up to 3.02 dB, because the replica's target error lands entirely on the switch. Not kept.
+3. The degeneration halved (RDEG L 80) with C2 doubled to 3 pF: lead_err_mv -7.7 mV at ss_cold. Not kept.
+4. RDEG L 80 with C2 kept at 1.5 pF: lead_err_mv -0.30 mV, lead_pm 71.5 deg at ff_hot; predicted 6.3 mV.
+5. Kept (00b2b8b): attempt 4 and the loads M25/M26 at 22.6/2.83 (W/L kept, twice the area; M35 unchanged, so the systematic offset stays, +0.24 mV of gate drive). Predicted 5.46 mV.
+
+With attempt 5 on the OTA of 2a86ba5 (`signoff sim signoff/cascodeladder.toml band --corner ss_cold --at vdd=1.98 --samples 8 -j 2`, and the same at ss_hot with 1.98 V and at ff_cold and ff_hot with 1.62 V): the four project rows edge_mismatch_slow_high_vdd and edge_mismatch_fast_low_vdd read 9.72-9.88, 9.72-10.28, 10.12-10.21 and 9.85-10.17 MHz, all met (seed 3 at 9.72 and 10.18 MHz); the last lobe's spread over the seeds fell from 0.48-0.69 dB to 0.21-0.27 dB (sd). The aim of 0.5 dB at 3 sigma is not reached: the shares predict 1.8 dB. What remains is the replica M27 (29%), the loads (31%) and the replica's sink mirror, which take a replica with more units and more current, and so a larger pfet mirror, which failed the wake before (note "vlead not settled at the first release"). The cost is about 12 deg of the vlead loop's margin at the fast corners: lead_pm 66.1 deg (ff_cold) and lead_pm_ends 66.0 deg (ff_hot), against 79-80 before.
+
 ## Output offset under mismatch
 
 The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.

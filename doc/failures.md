@@ -140,6 +140,10 @@ The eight seeds at the same point spread 7.18 mV (sd) at 2a86ba5 and 2.97 mV at 
 
 With attempt 5 on the OTA of 2a86ba5 (`signoff sim signoff/cascodeladder.toml band --corner ss_cold --at vdd=1.98 --samples 8 -j 2`, and the same at ss_hot with 1.98 V and at ff_cold and ff_hot with 1.62 V): the four project rows edge_mismatch_slow_high_vdd and edge_mismatch_fast_low_vdd read 9.72-9.88, 9.72-10.28, 10.12-10.21 and 9.85-10.17 MHz, all met (seed 3 at 9.72 and 10.18 MHz); the last lobe's spread over the seeds fell from 0.48-0.69 dB to 0.21-0.27 dB (sd). The aim of 0.5 dB at 3 sigma is not reached: the shares predict 1.8 dB. What remains is the replica M27 (29%), the loads (31%) and the replica's sink mirror, which take a replica with more units and more current, and so a larger pfet mirror, which failed the wake before (note "vlead not settled at the first release"). The cost is about 12 deg of the vlead loop's margin at the fast corners: lead_pm 66.1 deg (ff_cold) and lead_pm_ends 66.0 deg (ff_hot), against 79-80 before.
 
+## The ladder's resistors at four times their area (design review P1, not kept)
+
+For the I/Q pair's image rejection the ladder's resistors were drawn at W 2.82 um with their lengths doubled (same resistance; res_high_po reads 115.29 ohm/um plus 144.7 ohm at that width, tt, 27 C), on the circuit of 00b2b8b. `signoff sim signoff/cascodeladder.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` still met every row, but the larger parasitic capacitance moved the edges -0.22% (ss_hot) to +0.69% (ff_cold): code 15 at ff_cold read 10.160 MHz (10.096 before), the fast, -40 C, 1.62 V crossing up to 10.270 MHz with no code left, and the stretch ripple row 1.74 dB at ss_hot. The change needs the ladder's predistortion to include the resistors' capacitance and the trim law refitted with it, so it is not in the product yet; the resistors stay at W 1.41 um.
+
 ## Output offset under mismatch
 
 The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.

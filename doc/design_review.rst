@@ -152,7 +152,7 @@ The statuses of R13, R15, R17-R19 come from the clean-clone run of ``.ci/run`` a
 Review of the drawn filter (R20-R27)
 ------------------------------------
 
-The review of 8c458aa reran the whole CI on a clean clone and simulated the drawn filter where no row looks. The findings left open here are scheduled in that order: the lead under mismatch and saturation at every corner with the OTA redrawn (R20-R22), then the model held to the transistors (R23, R24, R27).
+The review of 8c458aa reran the whole CI on a clean clone and simulated the drawn filter where no row looks. R20-R22 were answered first, then the model held to the transistors (R23, R24, R27) follows.
 
 .. list-table::
    :header-rows: 1
@@ -167,20 +167,20 @@ The review of 8c458aa reran the whole CI on a clean clone and simulated the draw
      - Slow process at 1.98 V: one die in eight (seed 3) loses its last ripple lobe, edge 8.80 MHz at -40 C and 8.21 MHz at 85 C, ripple 2.10 dB; the lobe moves 0.07-0.08 dB per mV of the switches' gate drive, which the seeds spread over about 30 mV
      - high
      - Shares of the gate drive's spread per device, then the spread or the sensitivity cut (larger devices where the shares are, more overdrive on the switches, or a fixed poly part of the lead)
-     - project rows edge_mismatch at ss_cold and ss_hot with vdd 1.98 and at ff_cold and ff_hot with vdd 1.62, 8 seeds each; the share table in doc/failures.md
-     - Open, not started
+     - project rows edge_mismatch_slow_high_vdd (ss_cold and ss_hot with vdd 1.98) and edge_mismatch_fast_low_vdd (ff_cold and ff_hot with vdd 1.62), 8 seeds each; design/lead_shares.tcl and its share table in doc/failures.md (tests/lead_shares.test)
+     - Rows met: 9.72 to 10.26 MHz at the slow crossings and 9.84 to 10.23 MHz at the fast ones over 16 seeds each, on the redrawn OTA with the vlead amplifier's loads at twice their area and its degeneration halved (``signoff sim ... band --corner ss_cold,ss_hot --at vdd=1.98 --samples 8`` and ``ff_cold,ff_hot --at vdd=1.62`` at 978645f). 79% of the spread was in the vlead amplifier; the lobe's spread over the seeds fell from 0.48-0.69 to 0.21-0.27 dB (sd), but the shares predict 1.8 dB at 3 sigma against the 0.5 dB aimed at, open (five attempts in doc/failures.md). The ladder's resistors at four times their area were tried and not kept (they need the predistortion and the trim law refitted)
    * - R21
      - Saturation fails at slow, 85 C: the OTA's MBA -14.8 mV (-72 to -24 mV over 8 seeds), MBC 27.3 mV, MLP/MLN 35.1 mV; at ff_hot MEV/MES 15.3 mV (5.7 mV worst seed); MBA drawn as two 1 um fingers for the schematic's one of 2 um
      - high
      - 50 mV designed on every biased device at the five corners; MBA drawn as the schematic's device; the lead refit
-     - project row headroom_corners; headroom rows with 8 seeds at ss_hot and ff_hot
-     - Open, not started: headroom_corners stands in signoff/pending (-14.8 mV at ss_hot)
+     - project row headroom_corners; headroom_mismatch_slow_hot and headroom_mismatch_fast_hot (8 seeds at ss_hot and ff_hot)
+     - Met on the redrawn, extracted OTA: at least 58.5 mV at the five corners (66.4 mV at ss_hot) and over 8 seeds 44.8 mV at ss_cold, 51.9 mV at ss_hot and 57.7 mV at ff_hot (``signoff sim signoff/cascodeladder.toml headroom`` at a6044cf); MBA drawn as one 4 um finger. The sizes and the attempts are in doc/failures.md
    * - R22
      - The drawn matching is short of the script's claims: MES/MEV 53.7 um apart, MLP/MLN centroids 0.70 um apart, the zp trunk 83 um against 6 um for zn, no substrate tie above the input pair, rings of li1 only
      - medium
      - MES/MEV abutted, MLP/MLN on one centroid, each nulling resistor beside its Miller capacitor, trunks mirrored, metal1 over every ring, a substrate ring around the pfet bands
-     - a centroid check of the placed devices in tests/; DRC, LVS; headroom and offset on the redrawn OTA
-     - Open, not started
+     - tests/layout_centroids.test (layout/centroids.tcl reads every matched pair's centroid from Magic's flat extraction, with its known-answer cases); DRC, LVS; headroom and offset on the redrawn OTA
+     - Done: all 14 pairs at 0.000 um, DRC 0, LVS match, 143.0 x 175.1 um with the new sizes; inp/inn 48.5/47.2 fF, foldp/foldn 112.4/109.3 fF, zp/zn 57.4/57.4 fF (before 40.4/36.1, 115.6/106.9 and 69.9/58.9); ota_pm 64.2 deg at ff_hot (a6044cf). The offset row stands open as before
    * - R23
      - The model's IM3 is 15.7 dB better than the transistors' (-93.4 against -77.7 dBc at tt, 4 and 5 MHz), and no single cubic holds at another level
      - medium
@@ -231,7 +231,7 @@ The pair is not built yet. Its plan was fixed as below before any of it is drawn
      - high
      - The ladder's resistors at four times their area; the pair's mismatch shares quoted beside the 8-seed figure
      - iq bench rows at 8 seeds; the share table
-     - Open, not started
+     - Open: the resistors at four times their area were tried (doc/failures.md) and not kept; they need the ladder's predistortion to include their capacitance and the trim law refitted
    * - P2
      - The channel subcircuit holds the bias cell, so two instances cannot share one bias and one vlead
      - high
@@ -243,7 +243,7 @@ The pair is not built yet. Its plan was fixed as below before any of it is drawn
      - high
      - The unshared gate drive within about 2 mV at 3 sigma a channel
      - the pair's share table; iq rows
-     - Open, not started
+     - In part: the CMFB pair MES/MEV at four times its area (160/0.35), 2.1 mV sigma an OTA, about 4.4 mV at 3 sigma a channel from the matching constant; 2 mV would take about 19 times the first area, which the CM loop's margin does not allow with this sense network; MBD unchanged
    * - P4
      - One code for both channels: Q misses 3% once the channels' edges differ by 0.18% the wrong way
      - medium

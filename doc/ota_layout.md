@@ -3,7 +3,7 @@
 layout/ota.tcl draws the OTA of xschem/ota.sch in Magic with the kit's device generators
 (`make layout`, in batch; the GDS goes to build/layout/ota.gds, never into git). Its header
 says what the drawing does. doc/ota_layout.png is drawn from that GDS by layout/plot.py
-(`make layout-plot`, from the script at commit b2242ec).
+(`make layout-plot`, from the script at commit a6044cf).
 
 ![OTA layout](ota_layout.png)
 
@@ -35,9 +35,19 @@ its well's track; the device stubs cross the ring's top and bottom on metal2. A 
 metal1 and contacts all round stands 1 um outside the input pair's n-tap ring (the stubs hop
 both rings on one metal2 jumper) and is tied to vssa at both ends; another encloses the four
 pfet bands and is tied to vssa along its bottom side (via1 every 4 um onto a vssa track on the
-vssa trunk). MBA is drawn as the schematic has it, one 2 um finger.
+vssa trunk). MBA is drawn as the schematic has it, one 4 um finger (one 2 um finger before the resizing of a6044cf).
 
 ## Checks and figures
+
+With the OTA resized for saturation at every corner (a6044cf: MBA 4/0.5, MBN and MBC 1.4/2, MBP
+4/1.6, the sinks 44/0.8, the CMFB diodes 11.32/0.8, MES/MEV 160/0.35 in sixteen fingers, RDEG
+8 um, the sense capacitors 14 x 14 um) the same script draws 143.0 x 175.1 um
+(ota.area_um2 25095) with 2297 fF of wiring, DRC clean and LVS matched (52 devices, 12 ports,
+`signoff run signoff/ota.toml --only drc,lvs,pex -v` at a7baf72), and layout/centroids.tcl
+reads all 14 pairs at 0.000 um (the error pair now 16 + 16 fingers). The signal nets read
+inp/inn 48.5/47.1 fF, foldp/foldn 116.1/113.0 fF and zp/zn 57.4/57.4 fF in the extraction, and
+ota_pm 64.2 to 77.3 deg over the five corners (`signoff sim signoff/ota.toml ota_loop` at
+a6044cf). The tables below are from commit b2242ec, the redraw with the sizes before.
 
 From `signoff run signoff/ota.toml --only drc,lvs,pex -v` and `--only faults -v` at commit
 b2242ec:

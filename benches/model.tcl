@@ -115,7 +115,7 @@ proc model::integrators {netlist} {
         }
         append control "wrdata open_code$code.txt $vectors\ndestroy all\n"
     }
-    set log [deck::run open [modeldecks::open_deck "model: the ladder opened, each integrator in its own network" $netlist {} $control]]
+    set log [deck::run open [modeldecks::open_deck "model: the ladder opened, each integrator in its own network" $netlist {} $control vcmr]]
     list [deck::figure $log vcm_v] {*}[fit_integrators]
 }
 
@@ -160,7 +160,7 @@ proc model::large_signal {netlist code tau lag loss weight} {
     lassign $levels a1 a2
     set control "tran 0.1n 1.5u 0.5u 0.1n\nlinearize v(o6p) v(o6n)\nlet y = v(o6p) - v(o6n)\n"
     append control "set wr_singlescale\nwrdata tones.txt y\n"
-    append control "unset wr_singlescale\nreset\ndc vsrc_6_5_p -0.45 0.45 0.05\nlet u = v(src_6_5_p) - v(src_6_5_n)\nlet y = v(o6p) - v(o6n)\nwrdata rails.txt u y\n"
+    append control "unset wr_singlescale\nreset\ndc vsrc_6_5_p -0.6 0.6 0.05\nlet u = v(src_6_5_p) - v(src_6_5_n)\nlet y = v(o6p) - v(o6n)\nwrdata rails.txt u y\n"
     set deck [modeldecks::open_deck "model: I6's large-signal transfer" $netlist {6} $control]
     # two tones in series on the p side, the n side following it
     # Both tones start at zero phase, so that the operating point is the signal's average; a

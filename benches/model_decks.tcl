@@ -52,12 +52,17 @@ proc modeldecks::open_ladder {text {closed {}}} {
 
 # the open-ladder deck: controls released, bench sources on every resistor, a DC path on
 # each open integrator, and the control text given
-proc modeldecks::open_deck {title text closed control} {
+proc modeldecks::open_deck {title text closed control {common vcm}} {
     variable principal
     lassign [open_ladder $text $closed] lines resistors
     set deck [deck::head $title {spice/integrator.sp}]
     append deck [deck::expand defaults.inc] ".param ibias_on=1\n"
-    append deck [deck::expand fixture.inc]
+    # For the small-signal fits the bench sources sit at the OTAs' sensed output common mode
+    # (common vcmr), where the neighbouring outputs hold each virtual ground in the filter,
+    # since the switches' lead follows vlead less that common mode.
+    set fixture [deck::expand fixture.inc]
+    if {[string first "ecm cm_drive 0 vcm 0 1\n" $fixture] < 0} { error "fixture.inc has no cm_drive source at vcm" }
+    append deck [string map [list "ecm cm_drive 0 vcm 0 1\n" "ecm cm_drive 0 $common 0 1\n"] $fixture]
     append deck "* the macro's own ground pins\nvvssa vssa 0 dc 0\nvvssd vssd 0 dc 0\n"
     append deck "* controls held released\nvpd pd 0 dc 0\n"
     foreach index {0 1 2 3 4 5} { append deck "vshort$index short$index 0 dc 0\n" }
@@ -72,12 +77,14 @@ proc modeldecks::open_deck {title text closed control} {
         append deck "vsrc_${k}_${j}_$side src_${k}_${j}_$side cm_drive dc 0 ac $ac\n"
     }
 
-    # An open integrator has no DC feedback: 1 GH from each output to the input it closes
-    # onto holds its operating point, and is open (6e15 ohm at 1 MHz) at every frequency swept.
+    # An open integrator has no DC feedback: 1 GOhm from each output to the input it closes
+    # onto holds its operating point. It adds R/1 GOhm (3e-5 to 5e-5) to the integrator's
+    # fitted loss, under a tenth of it. An inductor here left the operating point to the
+    # transient fallback at fast, 85 C, which cannot settle 1 GH (doc/failures.md).
     append deck "* DC paths of the open integrators\n"
     foreach k {1 2 3 4 5 6} {
         if {$k in $closed} continue
-        append deck "lfb_${k}p o${k}p g${k}n 1e9\nlfb_${k}n o${k}n g${k}p 1e9\n"
+        append deck "rfb_${k}p o${k}p g${k}n 1e9\nrfb_${k}n o${k}n g${k}p 1e9\n"
     }
     # starting guesses as for the filter (benches/released.inc)
     append deck ".nodeset v(vcm)={0.4*vdd} v(vlead)={0.78*vdd}\n"

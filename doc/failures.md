@@ -144,6 +144,11 @@ With attempt 5 on the OTA of 2a86ba5 (`signoff sim signoff/cascodeladder.toml ba
 
 For the I/Q pair's image rejection the ladder's resistors were drawn at W 2.82 um with their lengths doubled (same resistance; res_high_po reads 115.29 ohm/um plus 144.7 ohm at that width, tt, 27 C), on the circuit of 00b2b8b. `signoff sim signoff/cascodeladder.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` still met every row, but the larger parasitic capacitance moved the edges -0.22% (ss_hot) to +0.69% (ff_cold): code 15 at ff_cold read 10.160 MHz (10.096 before), the fast, -40 C, 1.62 V crossing up to 10.270 MHz with no code left, and the stretch ripple row 1.74 dB at ss_hot. The change needs the ladder's predistortion to include the resistors' capacitance and the trim law refitted with it, so it is not in the product yet; the resistors stay at W 1.41 um.
 
+## Model bench: the opened ladder's operating point at fast, 85 C
+
+The first whole run with the resized OTA (`.ci/run` on a clean clone at a35a7c1) stopped the model bench at ff_hot: "the model has not settled at 2460540 Hz". Its fitted lags read 708-768 ps against 21-31 ps before. Cause: the opened ladder's operating point failed Newton, gmin stepping and source stepping at that corner with the new OTA (the same deck with the OTA of 2a86ba5 converged at once), and ngspice's transient fallback cannot settle the 1 GH inductors that closed each integrator at DC, so the virtual grounds stood at 0.34-0.37 V against 0.77 V at the outputs and the lead was lost. Closing each integrator with 0 V instead failed Newton the same way; nodesets of every internal node, looser tolerances, more iterations and source stepping first did not help (scratch copies of the deck, not kept).
+Fix: each open integrator is closed at DC by 1 GOhm (the operating point then converges by gmin stepping at every corner), which holds the virtual grounds at the bench sources' level; the sources of the small-signal fits now sit at vcmr, the OTAs' sensed output common mode, because with the sources at vcm the virtual grounds sat apart from the outputs' common mode and the switches' gate drive with them (ss_cold: lags -120 ps, model edge -3.99%). I6's large-signal deck keeps its sources at vcm (at vcmr its transient stopped on a time step too small), and its DC sweep goes to ±0.6 V, since at ff_hot the output was still rising past ±0.45 V. `signoff sim signoff/cascodeladder.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5` then read edge_err_signed_pct 0.07, -0.30, -0.03, 0.17 and 0.29% and im3 -86.75 dBc worst, with no transient fallback in any deck. Whether the resized OTA's own operating point in unity feedback at fast, 85 C is hard for Newton because of the circuit or of the models was not found out.
+
 ## Output offset under mismatch
 
 The offset row (3 sigma of the differential DC output over eight seeds at typical, within 10 mV) read -24.3 to +24.2 mV at dbe92f0 (same run as above): the seeds gave -9.4 to +13.1 mV, a sigma near 8 mV.
@@ -288,7 +293,7 @@ Icarus runs about one real multiply-add a microsecond, so the fix was fewer oper
 
 ## Model bench: the DC sweep past the rails took ten minutes
 
-I6's large-signal transfer was first a DC sweep of 321 points to ±0.8 V at its input; every point past the rails needed gmin stepping (184 of them), and the sweep ran ten minutes at tt. The rails now come from 19 points from -0.45 to 0.45 V, six of them in saturation.
+I6's large-signal transfer was first a DC sweep of 321 points to ±0.8 V at its input; every point past the rails needed gmin stepping (184 of them), and the sweep ran ten minutes at tt. The rails now come from 25 points from -0.6 to 0.6 V (±0.45 V until the resized OTA's output at fast, 85 C still rose there).
 
 ## Model bench: a cubic term from the DC transfer read IM3 at -112 dBc
 

@@ -84,10 +84,11 @@ corner it is run at, it:
 1. runs the trim search on the released filter (benches/trim.inc, bisection) and takes the
    transistors' edge at the chosen code;
 2. opens the ladder (benches/model_decks.tcl writes it from spice/cascodeladder.sp): every
-   ladder resistor is driven from its own bench source at vcm, and a copy of it loads its
-   source integrator's output, so each OTA sees its own resistors and loads as in the filter
-   (I6 its 1 pF); a 1 GH inductor from each output to the input it closes onto holds the
-   operating point and is open at every frequency swept. An AC run at each of the sixteen
+   ladder resistor is driven from its own bench source at the OTAs' sensed output common
+   mode (vcmr, where the neighbouring outputs hold each virtual ground in the filter), and a
+   copy of it loads its source integrator's output, so each OTA sees its own resistors and
+   loads as in the filter (I6 its 1 pF); 1 GOhm from each output to the input it closes onto
+   holds the operating point and adds R/1 GOhm (3e-5 to 5e-5) to the fitted loss. An AC run at each of the sixteen
    codes drives each integrator's principal input, and the fit (benches/model_fit.tcl)
    solves s/H = (j w tau + loss)/(1 - j w lag) by least squares from 2 to 20 MHz;
 3. closes I6 by its damping resistor and drives it with two tones at 4 and 5 MHz, each

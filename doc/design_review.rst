@@ -198,7 +198,7 @@ The review of 8c458aa reran the whole CI on a clean clone and simulated the draw
      - low
      - The row's reason says so, with its figure; it stays open until intcap and bias are drawn
      - signoff/pending, row ota:spec:ota_pm
-     - Done: the row gives 67.3 deg at ff_hot (67.3-81.0 deg over the five corners, clean-clone CI at 10d075c) and no longer starts with 'tool:'
+     - Done: the row no longer starts with 'tool:' and gives today's figure, 64.2 deg at ff_hot (64.2-77.4 deg over the five corners, the redrawn OTA, clean-clone CI at 021c7e3)
    * - R26
      - The sequencer's self-checking bench ran around wake_seq, not around the model as the specification asks
      - medium

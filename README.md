@@ -24,33 +24,32 @@ schematic-plot`, which xschem/plot.py turns from xschem's SVG into this PNG):
 
 ## Results
 
-From the clean-clone CI at 2a86ba5 (`.ci/run`, exit 0: `signoff run` on both configurations; 1718 s on eight cores shared with three other simulation jobs, 6747 s of CPU). Only SIGNOFF PASS is signed off; both configurations print **SIGNOFF OPEN**, and what is open stands in signoff/pending with its reason. Source of each figure: **extracted** = the filter's transistors with the drawn OTA extracted by Magic (every parasitic capacitor) in all six integrators and the other cells (capacitor banks, bias, level shifters, bit drivers) as schematics with estimated wire loads; **model** = the real-number model with parameters from block runs at the same corner; **model / flow** for the sequencer = its RTL inside the real-number model in Icarus, and the RTL through the stock OpenROAD flow. Every row, with its spread and corner: doc/results.md (written by doc/results.py from the run's reports); the datasheet: doc/datasheet.md.
+From the clean-clone CI at 021c7e3 (`.ci/run`, exit 0: `signoff run` on both configurations; 1243 s on eight cores, 8187 s of CPU). Only SIGNOFF PASS is signed off; both configurations print **SIGNOFF OPEN**, and what is open stands in signoff/pending with its reason. Source of each figure: **extracted** = the filter's transistors with the drawn OTA extracted by Magic (every parasitic capacitor) in all six integrators and the other cells (capacitor banks, bias, level shifters, bit drivers) as schematics with estimated wire loads; **model** = the real-number model with parameters from block runs at the same corner; **model / flow** for the sequencer = its RTL inside the real-number model in Icarus, and the RTL through the stock OpenROAD flow. Every row, with its spread and corner: doc/results.md (written by doc/results.py from the run's reports); the datasheet: doc/datasheet.md.
 
 | row | limit | figure (worst) | where | source | status |
 |---|---|---|---|---|---|
-| edge (after trim) | 9.7 to 10.3 MHz | 9.75 to 10.10 | five corners | extracted | met |
-| edge_code8 | 9.5 to 10.5 MHz | 9.54 | tt | extracted | met |
+| edge (after trim) | 9.7 to 10.3 MHz | 9.77 to 10.12 | five corners | extracted | met |
+| edge_code8 | 9.5 to 10.5 MHz | 9.55 | tt | extracted | met |
 | atten20 | at least 45 dB | 54.9 | ff_cold | extracted | met |
-| noise | at most 450 uVrms | 389.9 | ss_hot | extracted | met |
-| psrr | at least 40 dB | 50.7 | ss_hot seed 2 of 8, five corners | extracted | met |
-| wake | at most 2 us | 1.43 | ss_hot | extracted | met |
+| noise | at most 450 uVrms | 407.4 | ss_hot | extracted | met |
+| psrr | at least 40 dB | 58.6 | ss_cold seed 8 of 8, five corners | extracted | met |
+| wake | at most 2 us | 1.47 | ss_hot | extracted | met |
 | pd_current | at most 1 uA | 0.031 | ff_hot, vddd 1.62 | extracted | met |
-| power | at most 25 mW | 18.35 | tt | extracted | met |
+| power | at most 25 mW | 18.61 | tt | extracted | met |
 | func_tt / func | -0.5 to 0.5 dB | 0.19 / 0.22 | tt / ss_hot | extracted | met |
-| stab_dm / stab_cm | at least 60 / 45 deg | 67.2 / 49.3 | ff_hot | extracted | met |
-| startup | at most 50 mV | 14.1 | ss_cold | extracted | met |
-| headroom | at least 0 mV | 60.4 | ss_cold | extracted | met |
-| model_edge | at most 3% | 0.18 (0.13 at tt, project row model_edge_tt) | ff_hot | model | met |
-| im3 (stretch) | at most -60 dBc | -85.6 | ss_cold | model | met |
+| stab_dm / stab_cm | at least 60 / 45 deg | 64.0 / 53.7 | ff_hot | extracted | met |
+| startup | at most 50 mV | 12.3 | ss_cold | extracted | met |
+| headroom | at least 0 mV | 58.3 | ss_cold | extracted | met |
+| model_edge | at most 3% | 0.30 (0.07 at tt, project row model_edge_tt) | ss_cold | model | met |
+| im3 (stretch) | at most -60 dBc | -86.8 | ss_cold | model | met |
 | seq_bench / seq_reset | 0 | 0 / 0 | | model, around the RTL sequencer | met |
 | seq_route / seq_setup / seq_hold | 0 / >= 0 / >= 0 ns | 0 / 21.96 / 0.11 | slow and fast Liberty, 5% derate | flow | met |
-| ripple (stretch) | at most 1.5 dB | 1.62 | ss_hot | extracted | missed (stretch) |
-| ota_pm (ota configuration) | at least 60 deg | 67.3 | ff_hot | extracted OTA, intcap and bias schematics | open until intcap and bias are drawn (signoff holds a row with undrawn cells of its bench open) |
-| project rows: edge_mismatch, trim_step, lead_pm, lead_pm_ends, lead_settle, headroom_mismatch, crossings of corners | see doc/results.md | 9.77-10.23 MHz; 2.82%; 79.0 / 78.0 deg; -1.57 mV; 29.9 mV; 9.78-10.15 MHz | | extracted | met |
-| offset (project) | within 10 mV, 3 sigma | -19.3 / +29.0 | tt, 8 seeds | extracted | open (four attempts, doc/failures.md) |
-| headroom_corners (project) | at least 0 mV | -14.8 | ss_hot (the OTA's MBA) | extracted | open |
+| ripple (stretch) | at most 1.5 dB | 1.76 | ss_hot | extracted | missed (stretch) |
+| ota_pm (ota configuration) | at least 60 deg | 64.2 | ff_hot | extracted OTA, intcap and bias schematics | open until intcap and bias are drawn (signoff holds a row with undrawn cells of its bench open) |
+| project rows: edge_mismatch (at the corners and at both supply crossings), trim_step, lead_pm, lead_pm_ends, lead_settle, headroom_corners and headroom under mismatch, crossings of corners | see doc/results.md | 9.72-10.26 MHz; 2.83%; 66.1 / 66.0 deg; 0.86 mV; 51.3 mV (58.3 nominal); 9.80-10.17 MHz | | extracted | met |
+| offset (project) | within 10 mV, 3 sigma | -24.6 / +24.4 | tt, 8 seeds | extracted | open (four attempts, doc/failures.md) |
 
-The drawn OTA alone (signoff/ota.toml): DRC 0, LVS match (52 devices, 12 ports), 114 x 138 um.
+The drawn OTA alone (signoff/ota.toml): DRC 0, LVS match (52 devices, 12 ports), 143.0 x 175.1 um (25095 um2), every matched pair's centroid on one axis (tests/layout_centroids.test).
 
 ## Using it
 

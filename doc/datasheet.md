@@ -5,7 +5,7 @@ differential active-RC leapfrog lowpass with the 1 dB Chebyshev response, its ri
 10 MHz after a 4-bit capacitor trim, 0 dB DC gain, a power-down state and a sequenced wake-up
 with a ready flag. Supplies 1.62-1.98 V (analog and logic independent), -40 to 85 C.
 
-Status: **not signed off**. The clean-clone CI at 2a86ba5 (`.ci/run`) prints SIGNOFF OPEN for both configurations; what is still open stands in
+Status: **not signed off**. The clean-clone CI at 021c7e3 (`.ci/run`) prints SIGNOFF OPEN for both configurations; what is still open stands in
 signoff/pending with its reason and best figure (see Results). Only SIGNOFF PASS is signed off.
 
 ## Block diagram
@@ -54,13 +54,13 @@ The OTA's schematic and layout:
 
 | state | what the macro does | analog supply (vdda) |
 |---|---|---|
-| off (pd = 1, or rst_n = 0 for the integrators) | every bias line and both first-stage outputs clamped to their rails, vcm at vssa, integrators shorted | 0.031 uA at ff_hot with vddd 1.62 V, the worst of vddd 1.62 and 1.98 V (row pd_current, limit 1 uA) |
+| off (pd = 1, or rst_n = 0 for the integrators) | every bias line and both first-stage outputs clamped to their rails, vcm at vssa, integrators shorted | 0.031 uA at ff_hot, the same at vddd 1.62 and 1.98 V (row pd_current, limit 1 uA) |
 | precharge | bias and CMFB on, integrators shorted to vcm | active, not measured apart from on |
 | release | I6 first, I1 last, one per clock cycle | active, not measured apart from on |
-| on (ready = 1) | filtering | 18.35 mW at tt, vdda 1.8 V, with a 1 MHz tone (row power, limit 25 mW) |
+| on (ready = 1) | filtering | 18.61 mW at tt, vdda 1.8 V, with a 1 MHz tone (row power, limit 25 mW) |
 
 Both figures are extracted (the drawn OTA in all six integrators, the other cells schematics)
-and come from the clean-clone CI at 2a86ba5 (doc/results.md). Neither includes the logic
+and come from the clean-clone CI at 021c7e3 (doc/results.md). Neither includes the logic
 supply vddd, which no row measures.
 
 Timeline after pd falls (clock cycles of 50 ns): two synchroniser cycles, eight cycles of
@@ -86,7 +86,7 @@ is [doc/trim_table.md](trim_table.md); the trim law's fit and its margins are
 
 ![Response](response.png)
 
-The plots on this page are drawn by doc/plots.py (`make plots`) from the data files of the clean-clone CI at 2a86ba5: transistors, the drawn OTA extracted, the other cells schematics, and the model where named.
+The plots on this page are drawn by doc/plots.py (`make plots`) from the data files of the clean-clone CI at 021c7e3: transistors, the drawn OTA extracted, the other cells schematics, and the model where named.
 
 ## Noise
 
@@ -126,19 +126,19 @@ The parameter file may instead be named by `+cascodeladder_params=PATH`. `make m
 writes one file a corner into build/model/CORNER/. A missing, short or garbled file stops the
 simulation with `$fatal`.
 
-Agreement with the transistors, from the clean-clone CI at 2a86ba5 (doc/results.md), the
+Agreement with the transistors, from the clean-clone CI at 021c7e3 (doc/results.md), the
 transistors' side with the drawn OTA extracted and the other cells schematics:
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| model_edge, the model's edge against the transistors' at the selected code | at most 3% | 0.09 to 0.18% | five corners, worst ff_hot | model against extracted |
-| im3 (stretch), tones at 4 and 5 MHz, each 0.25 V peak at the output | at most -60 dBc | -85.6 dBc | worst ss_cold | model |
+| model_edge, the model's edge against the transistors' at the selected code | at most 3% | 0.03 to 0.30% | five corners, worst ss_cold | model against extracted |
+| im3 (stretch), tones at 4 and 5 MHz, each 0.25 V peak at the output | at most -60 dBc | -86.8 dBc | worst ss_cold | model |
 
 The plot shows the model's gain and the transistors' at tt, at the selected code 6, from the model
 bench of the same CI run (drawn OTA extracted, the other cells schematics, tt only). It read the
-transistors' edge at 9.9729 MHz and the model's at 9.9855 MHz, 0.127% high. Against their own DC
+transistors' edge at 9.9896 MHz and the model's at 9.9965 MHz, 0.07% high. Against their own DC
 gains (-0.014 dB for the model, -0.109 dB for the transistors) the two gains differ by at most
-0.021 dB up to 9.6 MHz. Up to 14 MHz the largest difference is 0.138 dB at 10.5 MHz, on the
+0.068 dB up to 9.6 MHz. Up to 14 MHz the largest difference is 0.134 dB at 10.5 MHz, on the
 edge's slope, where the model's higher edge shows.
 
 ![Model against transistors](model.png)
@@ -154,7 +154,7 @@ the real-number model, with parameters from block runs at the same corner.
 
 ## Area
 
-The OTA, as drawn: ota.area_um2 in the results of the ota configuration (114 x 138 um). The
+The OTA, as drawn: ota.area_um2 in the results of the ota configuration (143.0 x 175.1 um, 25095 um2). The
 capacitor banks, the bias cell, the ladder's resistors and the logic are not drawn, so the
 macro's area is not known yet.
 

@@ -24,7 +24,7 @@ proc line {output label} {
     foreach l [split $output \n] { if {[string match "$label *" $l]} { return [regexp -all -inline {\S+} [string range $l 22 end]] } }
     return {}
 }
-proc case {name} { check [file join $::cases $name.ext] [file join $::cases flat.spice] [file join $::cases named.spice] }
+proc case {name} { check [file join $::cases $name.ext.txt] [file join $::cases flat.spice] [file join $::cases named.spice] }
 
 test centred-pair {the input pair's centroids coincide: offset 0, and its centroid is the axis} -body {
     lassign [case offcentre] status output
@@ -59,7 +59,7 @@ test garbled {a device line with an unreadable position fails} -body {
 
 test missing-file {a missing extraction fails} -body {
     lassign [case missing] status output
-    list $status [string match "centroids: cannot read *missing.ext" $output]
+    list $status [string match "centroids: cannot read *missing.ext.txt" $output]
 } -result {1 1}
 
 # the drawn OTA, as `make extracted` leaves it: every pair within 0.05 um

@@ -13,7 +13,7 @@ cascodeladder is a hard-macro channel-select filter for one I or Q channel of a 
                   each Ik: one OTA, two capacitor banks; neighbours coupled by res_high_po
 ```
 
-Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a 4-bit capacitor bank on each side (bits of 1, 2.05, 4.22 and 7.37 units, scaled from binary). The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. Its gate rail vlead comes from a replica loop in the bias block: one switch unit, centred on the OTAs' own output common mode (sensed on I2-I5's outputs), is held at a drop made mostly of the loop amplifier's built-in offset, which rises with temperature as the OTAs' 1/gm does, and partly of a poly resistor, so the lead follows the OTAs' speed over process, temperature and supply. The ladder's resistors and signs come from `design/ladder.tcl`.
+Each integrator Ik is one fully differential two-stage OTA (folded-cascode pfet input stage, common-source second stage, Miller compensation with a nulling resistor, continuous-time resistive common-mode feedback) with a 4-bit capacitor bank on each side (bits of 1, 2.05, 4.22 and 7.37 units as drawn, scaled from binary). The switch in series with every capacitor branch is the integrator's phase lead, which cancels the OTA's excess phase. Its gate rail vlead comes from a replica loop in the bias block: one switch unit, centred on the OTAs' own output common mode (sensed on I2-I5's outputs), is held at a drop made mostly of the loop amplifier's built-in offset, which rises with temperature as the OTAs' 1/gm does, and partly of a poly resistor, so the lead follows the OTAs' speed over process, temperature and supply. The ladder's resistors and signs come from `design/ladder.tcl`.
 
 The OTA (xschem/ota.sch): supplies at top and bottom, the signal left to right from the input pair to the
 outputs on the right edge, the bias from ib and the CMFB in areas of their own, the reason for each

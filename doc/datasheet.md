@@ -23,12 +23,12 @@ signoff/pending with its reason and best figure (see Results). Only SIGNOFF PASS
 
 Each integrator is a two-stage Miller OTA (folded-cascode pfet input, resistive CMFB) with two
 capacitor banks (a fixed part and four bits of MIM capacitance behind nfet switches, weighted 1,
-2.05, 4.22 and 7.37 units, with bit 3 just above bits 0-2, which reaches further at the fast end
-than the best binary law in doc/trim_fit.md). The switches' gate rail vlead comes from a replica
-loop in the bias cell, so that the switch's on-resistance puts a phase lead into each integrator
-that cancels the OTA's own lag over process, supply and temperature (the tracking lead). The
-sequencer (synthesisable SystemVerilog, 20 MHz) holds the integrators shorted through power-down and
-releases them from I6 to I1.
+2.05, 4.22 and 7.37 units as drawn in xschem/intcap.sch, with bit 3 just above bits 0-2, which
+reaches further at the fast end than the best binary law in doc/trim_fit.md). The switches' gate
+rail vlead comes from a replica loop in the bias cell, so that the switch's on-resistance puts a
+phase lead into each integrator that cancels the OTA's own lag over process, supply and temperature
+(the tracking lead). The sequencer (synthesisable SystemVerilog, 20 MHz) holds the integrators
+shorted through power-down and releases them from I6 to I1.
 
 The OTA's schematic and layout:
 
@@ -79,17 +79,17 @@ The edge moves with the poly resistors and MIM capacitors over process and tempe
 corners need from 0.85 (slow, 85 C) to 1.20 (fast, -40 C) times the nominal capacitance for 10 MHz
 (doc/trim_fit.md, target C/Cref). code[3:0] adds capacitance to every integrator at once, with bits
 of 1, 2.05, 4.22 and 7.37 units, so codes 0111 and 1000 give nearly one edge (9.588 and 9.551 MHz at
-typical in the trim table, from the clean-clone CI at 021c7e3). Choose the code from a measured edge
-or from the trim table, not from binary weights. Code 0 is the least capacitance (highest edge),
-code 15 the most. The system chooses the code at each wake (the code pins change only in
-power-down), nearest 10 MHz at the die's present temperature and supply, from a test of the edge or
-from an RC measurement against the reference clock. A code chosen at another temperature and held
-fails the 3% window, because at a fixed code the edge moves about 6.5% from -40 to 85 C (0.63 to
-0.67 MHz in the trim table). Every code in the table is a valid setting. The worst half-step between
-adjacent codes is held within 3% (row trim_step), so every die between the slowest and the fastest
-corner has a code within 3% of 10 MHz. The table of every code's edge at the five corners is
-[doc/trim_table.md](trim_table.md); the trim law's fit and its margins are
-[doc/trim_fit.md](trim_fit.md).
+typical, transistors with the drawn OTA extracted, in the trim table of the clean-clone CI at
+021c7e3). Choose the code from a measured edge or from the trim table, not from binary weights. Code
+0 is the least capacitance (highest edge), code 15 the most. The system chooses the code at each
+wake (the code pins change only in power-down), nearest 10 MHz at the die's present temperature and
+supply, from a test of the edge or from an RC measurement against the reference clock. A code chosen
+at another temperature and held fails the 3% window, because at a fixed code the edge moves about
+6.5% from -40 to 85 C (0.63 to 0.67 MHz near 10 MHz in the same trim table). Every code in the table
+is a valid setting. The worst half-step between adjacent codes is held within 3% (row trim_step), so
+every die between the slowest and the fastest corner has a code within 3% of 10 MHz. The table of
+every code's edge at the five corners is [doc/trim_table.md](trim_table.md); the trim law's fit and
+its margins are [doc/trim_fit.md](trim_fit.md).
 
 ![Response](response.png)
 
